@@ -1,0 +1,38 @@
+benpnp modulator gain and power
+* -6 dBFS at 10.078125 MHz, bin 129 of the last 512 decisions.
+
+.param vdd_tone = 0 tone_hz = 10.078125meg vref_dac = {vref}
+.param t_pd = 110n t_rst = 900.3n
+.param amplitude = {vref/4}
+.include harness.sp
+
+* -6 dBFS differential tone, 0.5 vref peak
+vinp inp_source 0 sin({vdd/2} {amplitude} {tone_hz})
+vinn inn_source 0 sin({vdd/2} {-amplitude} {tone_hz})
+rinp inp_source inp 50
+rinn inn_source inn 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(inp) v(inn) v(q) v(refp) v(refn) v(vdd_source) v(refp_source) v(refn_source) v(vcm_source) i(vsupply) i(vrefp) i(vrefn) i(vvcm)
+tran 0.5n 15.33u
+
+* power while converting, from 2.525 us (64 samples after reset) to the end
+let power_vdd = -v(vdd_source) * i(vsupply)
+let power_reference = -(v(refp_source) * i(vrefp) + v(refn_source) * i(vrefn) + v(vcm_source) * i(vvcm))
+meas tran v_dd avg v(vdd_source) from=2.525u to=15.33u
+meas tran p_vdd avg power_vdd from=2.525u to=15.33u
+meas tran p_ref avg power_reference from=2.525u to=15.33u
+let power_mw = 1e3 * (p_vdd + p_ref + 10e-6 * v_dd)
+let power_vdd_mw = 1e3 * p_vdd
+let power_ref_mw = 1e3 * p_ref
+echo "power_mw = $&power_mw"
+echo "power_vdd_mw = $&power_vdd_mw"
+echo "power_ref_mw = $&power_ref_mw"
+
+linearize v(clk) v(inp) v(inn) v(q) v(refp) v(refn)
+wrdata modulator.txt v(clk) v(inp) v(inn) v(q) v(refp) v(refn)
+.endc
+.end

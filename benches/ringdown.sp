@@ -1,0 +1,35 @@
+benpnp ring-down at two impulse amplitudes
+* The DAC is idle (REFP = REFN = VCM), so the core rings from one input sample.
+
+.param vdd_tone = 0 tone_hz = 10.078125meg vref_dac = 0
+.param t_pd = 110n t_rst = 900.3n
+.param t_impulse = 1155n impulse = 0.25
+.include harness.sp
+
+* one-sample differential impulse, sampled at the end of the sample starting at 1150 ns
+vinp inp_source 0 pulse({vdd/2} {vdd/2 + impulse/2} {t_impulse} 100p 100p {25n - 100p} 1)
+vinn inn_source 0 pulse({vdd/2} {vdd/2 - impulse/2} {t_impulse} 100p 100p {25n - 100p} 1)
+rinp inp_source inp 50
+rinn inn_source inn 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(inp) v(inn) v(outp) v(outn)
+
+* 50 % of full scale
+alterparam impulse = 0.25
+reset
+tran 0.25n 6.2u
+linearize v(clk) v(inp) v(inn) v(outp) v(outn)
+wrdata ringdown_large.txt v(clk) v(inp) v(inn) v(outp) v(outn)
+
+* 10 % of full scale
+alterparam impulse = 0.05
+reset
+tran 0.25n 6.2u
+linearize v(clk) v(inp) v(inn) v(outp) v(outn)
+wrdata ringdown_small.txt v(clk) v(inp) v(inn) v(outp) v(outn)
+.endc
+.end

@@ -1,0 +1,25 @@
+benpnp modulator spectrum
+* -6 dBFS at 10.078125 MHz, SNDR of the last 2048 decisions in 200 kHz.
+
+.param vdd_tone = 0 tone_hz = 10.078125meg vref_dac = {vref}
+.param t_pd = 110n t_rst = 900.3n
+.param amplitude = {vref/4}
+.include harness.sp
+
+* -6 dBFS differential tone, 0.5 vref peak
+vinp inp_source 0 sin({vdd/2} {amplitude} {tone_hz})
+vinn inn_source 0 sin({vdd/2} {-amplitude} {tone_hz})
+rinp inp_source inp 50
+rinn inn_source inn 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(inp) v(inn) v(q) v(refp) v(refn)
+tran 0.5n 53.73u
+
+linearize v(clk) v(inp) v(inn) v(q) v(refp) v(refn)
+wrdata modulator.txt v(clk) v(inp) v(inn) v(q) v(refp) v(refn)
+.endc
+.end

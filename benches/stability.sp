@@ -1,0 +1,126 @@
+OTA loop stability with CMFB, buffer configuration
+
+* supplies and references
+vsup vdd 0 {vdd}
+vcm vcm 0 {vdd/2}
+vpd pdin 0 0
+rpd pdin pd 100
+vc1 c1 0 {vdd}
+vc1b c1b 0 0
+vc2 c2 0 0
+vc2b c2b 0 {vdd}
+
+* bias from a 10 uA bench source with 10 Mohm parallel resistance
+ibias vdd ibias 10u
+ribias vdd ibias 10meg
+xbias ibias pd vbn vbp vbcn vbcp vbcm vocm idelay vdd 0 bias
+* idelay load, the clockgen starving device (estimate)
+cidl idelay 0 5f
+
+* OTA and CMFB
+xota vgp vgn ap an cmfb vbn vbp vbcn vbcp pd vdd 0 ota
+xcmfb outp outn cmfb vocm vbcm c1 c1b c2 c2b pd 0 vdd 0 cmfb
+
+* Tian probes between the OTA outputs and their loads
+vprbp outp ap dc 0 ac 0
+vprbn outn an dc 0 ac 0
+iprbp 0 outp dc 0 ac 0
+iprbn 0 outn dc 0 ac 0
+
+* F path: out-side TG, path capacitors, vg-side bootstrapped switch
+rfop outp fbp 1k
+cfp fbp fap 1p
+rfgp fap vgp 400
+rfon outn fbn 1k
+cfn fbn fan 1p
+rfgn fan vgn 400
+* vg wiring and off-switch junctions (estimate)
+cvgp vgp 0 10f
+cvgn vgn 0 10f
+
+* S path behind its switch, bottom plates at the input source
+rsp outp sp 500
+csp sp vcm 1p
+rsn outn sn 500
+csn sn vcm 1p
+
+* comparator input, junctions and wiring (estimates)
+ccompp outp 0 20f
+ccompn outn 0 20f
+cwirep outp 0 0.2p
+cwiren outn 0 0.2p
+
+* DC state of the stored charges: vg sits at out + vocm - vcm, the sense capacitors hold vocm - vbcm
+egp gpset 0 vol='v(outp) + v(vocm) - v(vcm)'
+lgp gpset vgp 1g
+egn gnset 0 vol='v(outn) + v(vocm) - v(vcm)'
+lgn gnset vgn 1g
+ecm cmset 0 vol='(v(outp) + v(outn))/2 - v(vocm) + v(vbcm)'
+lcm cmset cmfb 1g
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save outp outn vgp cmfb vocm vbcm vprbp#branch vprbn#branch
+op
+print v(outp) v(outn) v(vgp) v(cmfb) v(vocm) v(vbcm)
+
+* differential injection: voltage run, then current run
+alter vprbp acmag=1
+alter vprbn acmag=-1
+ac dec 40 1k 10g
+alter vprbp acmag=0
+alter vprbn acmag=0
+alter iprbp acmag=1
+alter iprbn acmag=-1
+ac dec 40 1k 10g
+alter iprbp acmag=0
+alter iprbn acmag=0
+
+* common-mode injection
+alter vprbp acmag=1
+alter vprbn acmag=1
+ac dec 40 1k 10g
+alter vprbp acmag=0
+alter vprbn acmag=0
+alter iprbp acmag=1
+alter iprbn acmag=1
+ac dec 40 1k 10g
+
+* return ratio from the two runs of each mode
+let vd1 = (ac1.v(outp) - ac1.v(outn))/2
+let id1 = -(ac1.i(vprbp) - ac1.i(vprbn))/2
+let vd2 = (ac2.v(outp) - ac2.v(outn))/2
+let id2 = -(ac2.i(vprbp) - ac2.i(vprbn))/2
+let vc1 = (ac3.v(outp) + ac3.v(outn))/2
+let ic1 = -(ac3.i(vprbp) + ac3.i(vprbn))/2
+let vc2 = (ac4.v(outp) + ac4.v(outn))/2
+let ic2 = -(ac4.i(vprbp) + ac4.i(vprbn))/2
+let dd = 1/(vd2*id1 - vd1*id2)
+let zyd = id1*vd2*dd*dd
+let tdm = -(1 + zyd - dd)/(1 + zyd)
+let dcm = 1/(vc2*ic1 - vc1*ic2)
+let zyc = ic1*vc2*dcm*dcm
+let tcm = -(1 + zyc - dcm)/(1 + zyc)
+let tdm_db = db(tdm)
+let tcm_db = db(tcm)
+let tdm_ph = 180/pi*cph(tdm)
+let tcm_ph = 180/pi*cph(tcm)
+meas ac dm_ugf when tdm_db=0
+meas ac cm_ugf when tcm_db=0
+meas ac dm_ph find tdm_ph at=dm_ugf
+meas ac cm_ph find tcm_ph at=cm_ugf
+meas ac dm_dc find tdm_db at=10k
+meas ac cm_dc find tcm_db at=10k
+let dmpm = 180 + dm_ph
+let cmpm = 180 + cm_ph
+let dmugf = dm_ugf/1e6
+let cmugf = cm_ugf/1e6
+echo "dm_phase_margin_deg = $&dmpm"
+echo "cm_phase_margin_deg = $&cmpm"
+echo "dm_unity_gain_mhz = $&dmugf"
+echo "cm_unity_gain_mhz = $&cmugf"
+echo "dm_loop_gain_db = $&dm_dc"
+echo "cm_loop_gain_db = $&cm_dc"
+.endc
+.end

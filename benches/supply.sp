@@ -1,0 +1,38 @@
+benpnp supply rejection of the resonator output
+* Two runs from the same start: a differential input tone, then a VDD tone.
+* Both are fitted for the forced tone and the decaying fs/4 ring together.
+
+.param vdd_tone = 0 tone_hz = 10.078125meg vref_dac = 0
+.param t_pd = 110n t_rst = 900.3n
+.param input_tone = 5m
+.include harness.sp
+
+* differential input tone, 5 mV peak
+vinp inp_source 0 sin({vdd/2} {input_tone/2} {tone_hz})
+vinn inn_source 0 sin({vdd/2} {-input_tone/2} {tone_hz})
+rinp inp_source inp 50
+rinn inn_source inn 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(inp) v(inn) v(outp) v(outn) v(vdd)
+
+* input tone
+alterparam input_tone = 5m
+alterparam vdd_tone = 0
+reset
+tran 0.5n 9.2u
+linearize v(clk) v(inp) v(inn) v(outp) v(outn)
+wrdata supply_input.txt v(clk) v(inp) v(inn) v(outp) v(outn)
+
+* 20 mVpp supply tone
+alterparam input_tone = 0
+alterparam vdd_tone = 10m
+reset
+tran 0.5n 9.2u
+linearize v(clk) v(inp) v(inn) v(outp) v(outn) v(vdd)
+wrdata supply_vdd.txt v(clk) v(inp) v(inn) v(outp) v(outn) v(vdd)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurements for benpnp benches: waveform reading, DFT, SNDR and ring fits."""
