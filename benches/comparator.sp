@@ -129,12 +129,18 @@ end
 if failures > 0
   echo "$&failures measures failed, figures withheld"
 else
-  echo "offset_mv = $&{offset_worst*1e3}"
-  echo "hysteresis_mv = $&{hysteresis_worst*1e3}"
-  echo "resolve_ns = $&{resolve_worst*1e9}"
-  echo "valid_fall_ns = $&{valid_fall_worst*1e9}"
-  echo "kickback_mv = $&{kick_worst*1e3}"
-  echo "kickback_diff_mv = $&{kick_diff_worst*1e3}"
+  let offset_mv = offset_worst * 1e3
+  let hysteresis_mv = hysteresis_worst * 1e3
+  let resolve_ns = resolve_worst * 1e9
+  let valid_fall_ns = valid_fall_worst * 1e9
+  let kickback_mv = kick_worst * 1e3
+  let kickback_diff_mv = kick_diff_worst * 1e3
+  echo "offset_mv = $&offset_mv"
+  echo "hysteresis_mv = $&hysteresis_mv"
+  echo "resolve_ns = $&resolve_ns"
+  echo "valid_fall_ns = $&valid_fall_ns"
+  echo "kickback_mv = $&kickback_mv"
+  echo "kickback_diff_mv = $&kickback_diff_mv"
   echo "power_uw = $&power_uw"
 end
 .endc

@@ -1,4 +1,5 @@
 * benpnp bench harness
+.include ../circuits/benpnp.sp
 
 * supply with an optional tone, through the package resistance
 vsupply vdd_source 0 dc {vdd} sin({vdd} {vdd_tone} {tone_hz})

@@ -9,24 +9,30 @@ xpdp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u
 * input diode
 * the series switch stops the bench current in power-down instead of sinking it into the clamp
 xsw ibias pdb vbn vss sg13_lv_nmos w=4u l=0.13u
-* 10 uA, 1/20 of the OTA tail
-xmref vbn vbn vss vss sg13_lv_nmos w=4u l=1u
+* 10 uA, 1/20 of the OTA tail in the same 4 um fingers
+xmref vbn vbn vss vss sg13_lv_nmos w=8u l=2u ng=2
 
 * NMOS mirrors
-* 5 uA for the vbp diode
-xmnp vbp vbn vss vss sg13_lv_nmos w=2u l=1u
+* 5 uA for the vbp diode, one OTA tail finger
+* The cascode copies an input device at the input common mode, so this finger sits at the tail's Vds and the top sources track the tail.
+xmnp nmid vbn vss vss sg13_lv_nmos w=4u l=2u
+xmncas vbp vicm nmid vss sg13_lv_nmos w=2u l=0.5u
 * 2.5 uA for the vbcp diode
-xmncp vbcp vbn vss vss sg13_lv_nmos w=1u l=1u
+xmncp vbcp vbn vss vss sg13_lv_nmos w=2u l=2u
 
-* PMOS diode
-* 5 uA, 1/32 of each OTA top source
-xmpref vbp vbp vdd vdd sg13_lv_pmos w=15u l=0.5u
+* PMOS diode, cascoded
+* 5 uA, one finger of an OTA top source; the cascode at vbcp gives it the OTA's Vsd, so the top currents match
+xmpref pref vbp vdd vdd sg13_lv_pmos w=15u l=0.5u
+* the OTA cascode's current density
+xmpcref vbp vbcp pref vdd sg13_lv_pmos w=10u l=0.4u
 
 * PMOS mirrors
-* 2.5 uA for the vbcn diode, 5 uA each for the vbcm replica and idelay
+* 2.5 uA for the vbcn diode, 5 uA each for the vbcm replica and idelay, cascoded like the diode
 xmpcn vbcn vbp vdd vdd sg13_lv_pmos w=7.5u l=0.5u
-xmpcm vbcm vbp vdd vdd sg13_lv_pmos w=15u l=0.5u
-xmpdl idelay vbp vdd vdd sg13_lv_pmos w=15u l=0.5u
+xmpcm pcm vbp vdd vdd sg13_lv_pmos w=15u l=0.5u
+xmpccm vbcm vbcp pcm vdd sg13_lv_pmos w=10u l=0.4u
+xmpdl pdl vbp vdd vdd sg13_lv_pmos w=15u l=0.5u
+xmpcdl idelay vbcp pdl vdd sg13_lv_pmos w=10u l=0.4u
 
 * cascode gate diodes
 * long channels put each gate about 0.15 V beyond the cascode's own Vgs
@@ -34,26 +40,28 @@ xmcn vbcn vbcn vss vss sg13_lv_nmos w=0.8u l=4u
 xmcp vbcp vbcp vdd vdd sg13_lv_pmos w=2u l=3u
 
 * common-mode gate replica
-* 1/12 of an OTA bottom source and its cascode, so vbcm is the gate voltage that carries 60 uA there
+* one OTA top finger into one bottom finger and its cascode, so vbcm is the cmfb level that balances the OTA
 xmrc vbcm vbcn rmid vss sg13_lv_nmos w=3u l=1u
-xmrs rmid vbcm vss vss sg13_lv_nmos w=2u l=1.5u
+xmrs rmid vbcm vss vss sg13_lv_nmos w=2u l=1u
 
 * delay reference
 xmdl idelay idelay vss vss sg13_lv_nmos w=1u l=1u
 
-* output common-mode divider
-* 37:35 puts VOCM at 0.514 VDD, a little above VCM for the tail; 6 uA at 1.2 V
+* output and input common-mode divider
+* 35:37 puts VOCM at 0.514 VDD, a little above VCM for the tail; the tap at 38/72 is the OTA input common mode, 2 VOCM - VCM; 6 uA at 1.2 V
 xsvo vtop pd vdd vdd sg13_lv_pmos w=4u l=0.13u
-xrvo1 vtop vocm vss rhigh w=0.5u l=35u
+xrvo1 vtop vicm vss rhigh w=0.5u l=34u
+xrvo3 vicm vocm vss rhigh w=0.5u l=1u
 xrvo2 vocm vss vss rhigh w=0.5u l=37u
 
 * decoupling
+* The cascode and divider lines are kept small, because they must settle early in reset from 2.5 uA and the divider's 50 kohm.
 xcbn vbn vss cap_cmim w=20u l=20u
 xcbp vdd vbp cap_cmim w=20u l=20u
-xcbcn vbcn vss cap_cmim w=20u l=20u
-xcbcp vdd vbcp cap_cmim w=20u l=20u
+xcbcn vbcn vss cap_cmim w=10u l=10u
+xcbcp vdd vbcp cap_cmim w=10u l=10u
 xcbcm vbcm vss cap_cmim w=20u l=20u
-xcvo vocm vss cap_cmim w=30u l=30u
+xcvo vocm vss cap_cmim w=15u l=15u
 
 * power-down clamps
 xcln vbn pd vss vss sg13_lv_nmos w=1u l=0.13u

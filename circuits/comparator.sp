@@ -14,9 +14,9 @@ xlnp  op om xp vss sg13_lv_nmos w=2u l=0.13u
 xlpm  om op vdd vdd sg13_lv_pmos w=2u l=0.13u
 xlpp  op om vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* reset to vdd while clk is low
-xrom  om clk vdd vdd sg13_lv_pmos w=1u l=0.13u
-xrop  op clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+* reset to vdd while clk is low; outputs sized for valid to fall within 0.2 ns
+xrom  om clk vdd vdd sg13_lv_pmos w=2u l=0.13u
+xrop  op clk vdd vdd sg13_lv_pmos w=2u l=0.13u
 xrxm  xm clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 xrxp  xp clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 
@@ -28,9 +28,9 @@ xbufp dp op vdd vss cmp_inv
 xsetq q  dp qb vdd vss cmp_nor2
 xsetb qb dm q  vdd vss cmp_nor2
 
-* valid once either side has fallen
-xany  none dm dp vdd vss cmp_nor2
-xvalid valid none vdd vss cmp_inv
+* valid once either side has fallen; two NANDs with swapped inputs keep the loads matched
+xvalm valid om op vdd vss cmp_nand2
+xvalp valid op om vdd vss cmp_nand2
 
 .ends comparator
 
@@ -49,3 +49,12 @@ xpb y b mid vdd sg13_lv_pmos w=3u l=0.13u
 xna y a vss vss sg13_lv_nmos w=0.75u l=0.13u
 xnb y b vss vss sg13_lv_nmos w=0.75u l=0.13u
 .ends cmp_nor2
+
+* two-input NAND
+.subckt cmp_nand2 y a b vdd vss
+* half of the valid driver
+xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xna y a mid vss sg13_lv_nmos w=1u l=0.13u
+xnb mid b vss vss sg13_lv_nmos w=1u l=0.13u
+.ends cmp_nand2

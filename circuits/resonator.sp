@@ -28,8 +28,8 @@ xd3p hold hold2 vdd vdd sg13_lv_pmos w=2u l=0.3u
 * main switch, 300 to 350 ohm at slow with 0.9 VDD boost
 xs a gate sense vss sg13_lv_nmos w=4u l=0.13u ng=2
 
-* boost capacitor, 0.4 pF against about 20 fF on the gate side
-xcb top bottom cap_cmim w=16.3u l=16.3u
+* boost capacitor, 0.5 pF against about 45 fF on the gate side
+xcb top bottom cap_cmim w=18.2u l=18.2u
 * estimate: bottom-plate parasitic and gate wiring
 cbottom bottom vss 8f
 cgate gate vss 2f
@@ -50,8 +50,8 @@ xm6 ctrl ctlr bottom vss sg13_lv_nmos w=0.5u l=0.13u
 xm9 ctrl gate bottom vss sg13_lv_nmos w=0.5u l=0.13u
 
 * gate discharge, cascoded to keep the pulldown within VDD
-xm7 gate vdd mid vss sg13_lv_nmos w=4u l=0.13u
-xm10 mid ctlb vss vss sg13_lv_nmos w=4u l=0.13u
+xm7 gate vdd mid vss sg13_lv_nmos w=3u l=0.13u
+xm10 mid ctlb vss vss sg13_lv_nmos w=3u l=0.13u
 .ends resonator_switch
 
 * one side of one path

@@ -1,0 +1,312 @@
+Clock generator edge order, strobe delay and start-up order
+
+* supplies; the comparator load has its own so that the clock generator power is seen alone
+vdd vdd 0 {vdd}
+vddc vddc 0 {vdd}
+
+* 20 MHz clock with exactly 50 % duty at mid-rail
+vck ckin 0 pulse(0 {vdd} 10n 100p 100p 24.9n 50n)
+rck ckin clk 50
+
+* pd released inside a high half, raised, then released inside a low half; rst held after each release
+vpd pdin 0 pwl(0 {vdd} 117n {vdd} 117.1n 0 1000n 0 1000.1n {vdd} 1347n {vdd} 1347.1n 0)
+rpd pdin pd 500
+vrst rstin 0 pwl(0 {vdd} 400n {vdd} 400.1n 0 1000n 0 1000.1n {vdd} 1500n {vdd} 1500.1n 0)
+rrst rstin rst 500
+
+* idelay reference from a bench current
+iref vdd idelay 5u
+xref idelay idelay 0 0 sg13_lv_nmos w=1u l=1u
+
+xdut clk pd rst idelay f0 f0b s0 s0b a00 a01 f1 f1b s1 s1b a10 a11 f2 f2b s2 s2b a20 a21
++ strobe c1 c1b c2 c2b vdd 0 clockgen
+
+* loads: switch controls, bootstrap inputs, CMFB switches and the comparator clock
+cf0 f0 0 40f
+cf0b f0b 0 40f
+cs0 s0 0 40f
+cs0b s0b 0 40f
+cf1 f1 0 40f
+cf1b f1b 0 40f
+cs1 s1 0 40f
+cs1b s1b 0 40f
+cf2 f2 0 40f
+cf2b f2b 0 40f
+cs2 s2 0 40f
+cs2b s2b 0 40f
+ca00 a00 0 20f
+ca01 a01 0 20f
+ca10 a10 0 20f
+ca11 a11 0 20f
+ca20 a20 0 20f
+ca21 a21 0 20f
+cc1 c1 0 10f
+cc1b c1b 0 10f
+cc2 c2 0 10f
+cc2b c2b 0 10f
+vcmp cmpp 0 0.6
+vcmn cmpn 0 0.59
+xcmp cmpp cmpn strobe q qb valid vddc 0 comparator
+cq q 0 10f
+cqb qb 0 10f
+cvalid valid 0 10f
+
+.option method=gear reltol=1e-4
+.save v(clk) v(vdd) i(vdd) v(strobe) v(c1) v(c2) v(f0) v(f1) v(f2) v(s0) v(s1) v(s2)
++ v(a00) v(a01) v(a10) v(a11) v(a20) v(a21)
+
+.control
+set num_threads=1
+tran 20p 2100n
+let vh = v(vdd)[0] / 2
+let failures = 0
+let big = 1
+let a0sum = v(a00) + v(a10) + v(a20)
+let a1sum = v(a01) + v(a11) + v(a21)
+let fsum = v(f0) + v(f1) + v(f2)
+let ssum = v(s0) + v(s1) + v(s2)
+let csum = v(c1) + v(c2)
+
+* CLK edges at 10.05 ns + j 25 ns, even j rising; first active edges 6 and 56
+let sep_a0_a1 = big
+let sep_a1_b = big
+let gap = big
+let sep_a1_f = big
+let sep_b_strobe = big
+let sep_strobe_new = big
+let sep_b_c = big
+let sep_c_new = big
+let c_nonoverlap = big
+let strobe_low = big
+let strobe_max = 0
+let strobe_min = big
+let skew_sum = vector(2)
+let skew_count = vector(2)
+let t_prev = 0
+let j = 7
+while j < 83
+  if j = 39
+    let j = 57
+  end
+  let te = 10.05n + j * 25n
+  let ta = te + 3n
+  let tz = te + 24n
+  let t_a0f = -1
+  let t_a1f = -1
+  let t_ff = -1
+  let t_sf = -1
+  let t_a0r = -1
+  let t_a1r = -1
+  let t_fr = -1
+  let t_sr = -1
+  let t_stf = -1
+  let t_cf = -1
+  let t_cr = -1
+  meas tran t_a0f when a0sum=$&vh fall=1 from=$&te to=$&ta
+  meas tran t_a1f when a1sum=$&vh fall=1 from=$&te to=$&ta
+  meas tran t_ff when fsum=$&vh fall=1 from=$&te to=$&ta
+  meas tran t_sf when ssum=$&vh fall=1 from=$&te to=$&ta
+  meas tran t_a0r when a0sum=$&vh rise=1 from=$&te to=$&ta
+  meas tran t_a1r when a1sum=$&vh rise=1 from=$&te to=$&ta
+  meas tran t_fr when fsum=$&vh rise=1 from=$&te to=$&ta
+  meas tran t_sr when ssum=$&vh rise=1 from=$&te to=$&ta
+  meas tran t_stf when v(strobe)=$&vh fall=1 from=$&te to=$&ta
+  meas tran t_cf when csum=$&vh fall=1 from=$&te to=$&ta
+  meas tran t_cr when csum=$&vh rise=1 from=$&te to=$&ta
+  if t_a0f < 0 | t_a1f < 0 | t_ff < 0 | t_sf < 0 | t_a0r < 0 | t_a1r < 0 | t_fr < 0 | t_sr < 0 | t_cf < 0 | t_cr < 0
+    echo "measure failed: phase edges after CLK edge $&j"
+    let failures = failures + 1
+  else
+    let last_old = max(max(t_a0f, t_a1f), max(t_ff, t_sf))
+    let first_new = min(min(t_a0r, t_a1r), min(t_fr, t_sr))
+    let sep_a0_a1 = min(sep_a0_a1, t_a1f - t_a0f)
+    let sep_a1_b = min(sep_a1_b, min(t_ff, t_sf) - t_a1f)
+    let gap = min(gap, first_new - last_old)
+    let sep_a1_f = min(sep_a1_f, t_fr - t_a1r)
+    let sep_b_c = min(sep_b_c, t_cf - last_old)
+    let sep_c_new = min(sep_c_new, first_new - t_cr)
+    let c_nonoverlap = min(c_nonoverlap, t_cr - t_cf)
+
+    * sampling instants for the half-period skew, one run of consecutive edges per release
+    if j > 57 | (j > 7 & j < 39)
+      let parity = j % 2
+      let skew_sum[$&parity] = skew_sum[$&parity] + t_a0f - t_prev
+      let skew_count[$&parity] = skew_count[$&parity] + 1
+    end
+    let t_prev = t_a0f
+
+    * strobe falls in the gap and rises after the delay line, outside rst
+    if (j > 16 & j < 39) | j > 62
+      let t_str = -1
+      meas tran t_str when v(strobe)=$&vh rise=1 from=$&ta to=$&tz
+      if t_stf < 0 | t_str < 0
+        echo "measure failed: strobe after CLK edge $&j"
+        let failures = failures + 1
+      else
+        let sep_b_strobe = min(sep_b_strobe, t_stf - last_old)
+        let sep_strobe_new = min(sep_strobe_new, first_new - t_stf)
+        let strobe_low = min(strobe_low, t_str - t_stf)
+        let strobe_max = max(strobe_max, t_str - te)
+        let strobe_min = min(strobe_min, t_str - te)
+      end
+    end
+  end
+  let j = j + 1
+end
+
+* strobe stays low while rst is high
+let rst_strobe = -1
+meas tran rst_strobe max v(strobe) from=117n to=410n
+if rst_strobe < 0
+  let failures = failures + 1
+end
+let strobe_in_rst = 0
+if rst_strobe > vh
+  let strobe_in_rst = 1
+end
+
+* roles read early and late in every sample after each release
+let order_errors = vector(2)
+let segment = 0
+while segment < 2
+  let j = 5
+  let j_end = 39
+  if segment = 1
+    let j = 54
+    let j_end = 83
+  end
+  let started = 0
+  let first_f = -1
+  let n = 0
+  while j < j_end
+    let k = 0
+    let bad = 0
+    let f_path = -1
+    let s_path = -1
+    while k < 3
+      let at_time = 0
+      while at_time < 2
+        let ts = 10.05n + j * 25n + 2n + at_time * 22.5n
+        let vf = -1
+        let vs = -1
+        let va0 = -1
+        let va1 = -1
+        if k = 0
+          meas tran vf find v(f0) at=$&ts
+          meas tran vs find v(s0) at=$&ts
+          meas tran va0 find v(a00) at=$&ts
+          meas tran va1 find v(a01) at=$&ts
+        end
+        if k = 1
+          meas tran vf find v(f1) at=$&ts
+          meas tran vs find v(s1) at=$&ts
+          meas tran va0 find v(a10) at=$&ts
+          meas tran va1 find v(a11) at=$&ts
+        end
+        if k = 2
+          meas tran vf find v(f2) at=$&ts
+          meas tran vs find v(s2) at=$&ts
+          meas tran va0 find v(a20) at=$&ts
+          meas tran va1 find v(a21) at=$&ts
+        end
+        if vf < 0 | vs < 0 | va0 < 0 | va1 < 0
+          let failures = failures + 1
+        end
+        let is_f = (vf > vh) & (va1 > vh) & (vs < vh) & (va0 < vh)
+        let is_s = (vs > vh) & (va0 > vh) & (vf < vh) & (va1 < vh)
+        let is_h = (vf < vh) & (vs < vh) & (va0 < vh) & (va1 < vh)
+        if is_f
+          if f_path > -1 & f_path <> k
+            let bad = 1
+          end
+          let f_path = k
+        end
+        if is_s
+          if s_path > -1 & s_path <> k
+            let bad = 1
+          end
+          let s_path = k
+        end
+        if (is_f + is_s + is_h) <> 1
+          let bad = 1
+        end
+        let at_time = at_time + 1
+      end
+      let k = k + 1
+    end
+    if started = 0 & (f_path > -1 | s_path > -1)
+      let started = 1
+      let first_f = f_path
+      let n = 0
+      if j % 2 = 1 | f_path < 0
+        let bad = 1
+      end
+    end
+    if started = 1
+      let expect_f = (first_f - n + 30) % 3
+      let expect_s = (expect_f + 1) % 3
+      if f_path <> expect_f | s_path <> expect_s
+        let bad = 1
+      end
+      let n = n + 1
+    end
+    let order_errors[$&segment] = order_errors[$&segment] + bad
+    let j = j + 1
+  end
+  if started = 0
+    let order_errors[$&segment] = order_errors[$&segment] + 100
+  end
+  let segment = segment + 1
+end
+
+* supply power while running and current in power-down
+let p_run = -1
+let i_pd = -1
+meas tran p_run avg i(vdd) from=435.05n to=985.05n
+meas tran i_pd avg i(vdd) from=1100n to=1300n
+if p_run = -1 | i_pd = -1
+  let failures = failures + 1
+end
+
+if failures > 0
+  echo "$&failures measures failed, figures withheld"
+else
+  let sep_a0_a1_ps = sep_a0_a1 * 1e12
+  let sep_a1_b_ps = sep_a1_b * 1e12
+  let gap_ps = gap * 1e12
+  let sep_a1_f_ps = sep_a1_f * 1e12
+  let sep_b_strobe_ps = sep_b_strobe * 1e12
+  let sep_strobe_new_ps = sep_strobe_new * 1e12
+  let sep_b_c_ps = sep_b_c * 1e12
+  let sep_c_new_ps = sep_c_new * 1e12
+  let c_nonoverlap_ps = c_nonoverlap * 1e12
+  let strobe_delay_ns = strobe_max * 1e9
+  let strobe_delay_min_ns = strobe_min * 1e9
+  let strobe_low_ns = strobe_low * 1e9
+  let order_errors_high = order_errors[0]
+  let order_errors_low = order_errors[1]
+  let half_skew_ps = abs(skew_sum[1] / skew_count[1] - skew_sum[0] / skew_count[0]) / 2 * 1e12
+  let power_uw = -p_run * 2 * vh * 1e6
+  let pd_current_na = abs(i_pd) * 1e9
+  echo "sep_a0_a1_ps = $&sep_a0_a1_ps"
+  echo "sep_a1_b_ps = $&sep_a1_b_ps"
+  echo "gap_ps = $&gap_ps"
+  echo "sep_a1_f_ps = $&sep_a1_f_ps"
+  echo "sep_b_strobe_ps = $&sep_b_strobe_ps"
+  echo "sep_strobe_new_ps = $&sep_strobe_new_ps"
+  echo "sep_b_c_ps = $&sep_b_c_ps"
+  echo "sep_c_new_ps = $&sep_c_new_ps"
+  echo "c_nonoverlap_ps = $&c_nonoverlap_ps"
+  echo "strobe_delay_ns = $&strobe_delay_ns"
+  echo "strobe_delay_min_ns = $&strobe_delay_min_ns"
+  echo "strobe_low_ns = $&strobe_low_ns"
+  echo "strobe_in_rst = $&strobe_in_rst"
+  echo "order_errors_high = $&order_errors_high"
+  echo "order_errors_low = $&order_errors_low"
+  echo "half_skew_ps = $&half_skew_ps"
+  echo "power_uw = $&power_uw"
+  echo "pd_current_na = $&pd_current_na"
+end
+.endc
+
+.end
