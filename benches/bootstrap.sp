@@ -11,6 +11,13 @@ rph ph ctl 100
 * estimate: the other switch on the same phase line and wiring
 cctl ctl 0 12f
 
+* B-side phase complement: falls with the phase, rises 0.2 ns after it
+vclr clr 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 35.2n 0 35.3n {vdd} 85n {vdd} 85.1n 0 110.2n 0 110.3n {vdd}
++ 160n {vdd} 160.1n 0 185.2n 0 185.3n {vdd} 200n {vdd})
+rclr clr clear 100
+* estimate: six transmission gates and wiring
+cclear clear 0 40f
+
 * switches at channel voltages 0.3, 0.6 and 0.9 V
 vs1 s1 0 0.3
 vs2 s2 0 0.6
@@ -18,9 +25,9 @@ vs3 s3 0 0.9
 rs1 s1 sense1 100
 rs2 s2 sense2 100
 rs3 s3 sense3 100
-x1 a1 sense1 ctl vdd vss resonator_switch
-x2 a2 sense2 ctl vdd vss resonator_switch
-x3 a3 sense3 ctl vdd vss resonator_switch
+x1 a1 sense1 ctl clear vdd vss resonator_switch
+x2 a2 sense2 ctl clear vdd vss resonator_switch
+x3 a3 sense3 ctl clear vdd vss resonator_switch
 
 * load: node A of one path, 1 pF of MIM to a driven plate
 vb b 0 0.6
@@ -38,10 +45,9 @@ rt3 t3 a3 2k
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save vdd ctl sense1 sense2 sense3 a1 a2 a3 t1 t2 t3
-+ x1.gate x1.top x1.bottom x1.ctrl x1.mid x1.ctlb x1.ctlr
-+ x2.gate x2.top x2.bottom x2.ctrl x2.mid x2.ctlb x2.ctlr
-+ x3.gate x3.top x3.bottom x3.ctrl x3.mid x3.ctlb x3.ctlr
+save vdd ctl clear sense1 sense2 sense3 a1 a2 a3 t1 t2 t3
++ x1.gate x1.top x1.bottom x1.ctrl x2.gate x2.top x2.bottom x2.ctrl
++ x3.gate x3.top x3.bottom x3.ctrl
 tran 10p 200n
 
 * read the boost and the resistance at the end of the third closed phase
@@ -59,9 +65,6 @@ repeat 3
     let top = v(x1.top)
     let bot = v(x1.bottom)
     let ctrl = v(x1.ctrl)
-    let mid = v(x1.mid)
-    let ctlb = v(x1.ctlb)
-    let ctlr = v(x1.ctlr)
   end
   if k = 2
     let sense = v(sense2)
@@ -71,9 +74,6 @@ repeat 3
     let top = v(x2.top)
     let bot = v(x2.bottom)
     let ctrl = v(x2.ctrl)
-    let mid = v(x2.mid)
-    let ctlb = v(x2.ctlb)
-    let ctlr = v(x2.ctlr)
   end
   if k = 3
     let sense = v(sense3)
@@ -83,9 +83,6 @@ repeat 3
     let top = v(x3.top)
     let bot = v(x3.bottom)
     let ctrl = v(x3.ctrl)
-    let mid = v(x3.mid)
-    let ctlb = v(x3.ctlb)
-    let ctlr = v(x3.ctlr)
   end
 
   * boost and on-resistance
@@ -108,19 +105,16 @@ repeat 3
   let pairs = 0.5 * (pairs + abs(top - v(vdd)) + abs(pairs - abs(top - v(vdd))))
   let pairs = 0.5 * (pairs + abs(g - v(vdd)) + abs(pairs - abs(g - v(vdd))))
   let pairs = 0.5 * (pairs + abs(top - bot) + abs(pairs - abs(top - bot)))
-  let pairs = 0.5 * (pairs + abs(bot - ctlb) + abs(pairs - abs(bot - ctlb)))
+  let pairs = 0.5 * (pairs + abs(bot - v(clear)) + abs(pairs - abs(bot - v(clear))))
   let pairs = 0.5 * (pairs + abs(bot) + abs(pairs - abs(bot)))
   let pairs = 0.5 * (pairs + abs(bot - g) + abs(pairs - abs(bot - g)))
   let pairs = 0.5 * (pairs + abs(bot - sense) + abs(pairs - abs(bot - sense)))
   let pairs = 0.5 * (pairs + abs(top - ctrl) + abs(pairs - abs(top - ctrl)))
   let pairs = 0.5 * (pairs + abs(g - ctrl) + abs(pairs - abs(g - ctrl)))
-  let pairs = 0.5 * (pairs + abs(ctrl - ctlr) + abs(pairs - abs(ctrl - ctlr)))
+  let pairs = 0.5 * (pairs + abs(ctrl - v(ctl)) + abs(pairs - abs(ctrl - v(ctl))))
   let pairs = 0.5 * (pairs + abs(ctrl - bot) + abs(pairs - abs(ctrl - bot)))
-  let pairs = 0.5 * (pairs + abs(bot - ctlr) + abs(pairs - abs(bot - ctlr)))
-  let pairs = 0.5 * (pairs + abs(g - mid) + abs(pairs - abs(g - mid)))
-  let pairs = 0.5 * (pairs + abs(mid - v(vdd)) + abs(pairs - abs(mid - v(vdd))))
-  let pairs = 0.5 * (pairs + abs(mid - ctlb) + abs(pairs - abs(mid - ctlb)))
-  let pairs = 0.5 * (pairs + abs(mid) + abs(pairs - abs(mid)))
+  let pairs = 0.5 * (pairs + abs(bot - v(ctl)) + abs(pairs - abs(bot - v(ctl))))
+  let pairs = 0.5 * (pairs + abs(g - v(ctl)) + abs(pairs - abs(g - v(ctl))))
   let pairs = 0.5 * (pairs + abs(g - sense) + abs(pairs - abs(g - sense)))
   let pairs = 0.5 * (pairs + abs(g - aa) + abs(pairs - abs(g - aa)))
   let pairs = 0.5 * (pairs + abs(aa - sense) + abs(pairs - abs(aa - sense)))

@@ -9,13 +9,14 @@ vck ckin 0 pulse(0 {vdd} 10n 100p 100p 24.9n 50n)
 rck ckin clk 50
 
 * pd released inside a high half, raised, then released inside a low half; rst held after each release
-vpd pdin 0 pwl(0 {vdd} 117n {vdd} 117.1n 0 1000n 0 1000.1n {vdd} 1347n {vdd} 1347.1n 0)
+vpd pdin 0 pwl(0 {vdd} 117n {vdd} 117.1n 0 650n 0 650.1n {vdd} 847n {vdd} 847.1n 0)
 rpd pdin pd 500
-vrst rstin 0 pwl(0 {vdd} 400n {vdd} 400.1n 0 1000n 0 1000.1n {vdd} 1500n {vdd} 1500.1n 0)
+vrst rstin 0 pwl(0 {vdd} 300n {vdd} 300.1n 0 650n 0 650.1n {vdd} 1000n {vdd} 1000.1n 0)
 rrst rstin rst 500
 
 * idelay reference from a bench current
-iref vdd idelay 5u
+vddr vddr 0 {vdd}
+iref vddr idelay 5u
 xref idelay idelay 0 0 sg13_lv_nmos w=1u l=1u
 
 xdut clk pd rst idelay f0 f0b s0 s0b a00 a01 f1 f1b s1 s1b a10 a11 f2 f2b s2 s2b a20 a21
@@ -53,11 +54,11 @@ cvalid valid 0 10f
 
 .option method=gear reltol=1e-4
 .save v(clk) v(vdd) i(vdd) v(strobe) v(c1) v(c2) v(f0) v(f1) v(f2) v(s0) v(s1) v(s2)
-+ v(a00) v(a01) v(a10) v(a11) v(a20) v(a21)
++ v(a00) v(a01) v(a10) v(a11) v(a20) v(a21) v(f0b) v(s0b) v(c1b)
 
 .control
 set num_threads=1
-tran 20p 2100n
+tran 20p 1300n uic
 let vh = v(vdd)[0] / 2
 let failures = 0
 let big = 1
@@ -67,7 +68,7 @@ let fsum = v(f0) + v(f1) + v(f2)
 let ssum = v(s0) + v(s1) + v(s2)
 let csum = v(c1) + v(c2)
 
-* CLK edges at 10.05 ns + j 25 ns, even j rising; first active edges 6 and 56
+* CLK edges at 10.05 ns + j 25 ns, even j rising; first active edges 6 and 36
 let sep_a0_a1 = big
 let sep_a1_b = big
 let gap = big
@@ -84,9 +85,9 @@ let skew_sum = vector(2)
 let skew_count = vector(2)
 let t_prev = 0
 let j = 7
-while j < 83
-  if j = 39
-    let j = 57
+while j < 51
+  if j = 25
+    let j = 37
   end
   let te = 10.05n + j * 25n
   let ta = te + 3n
@@ -110,10 +111,9 @@ while j < 83
   meas tran t_a1r when a1sum=$&vh rise=1 from=$&te to=$&ta
   meas tran t_fr when fsum=$&vh rise=1 from=$&te to=$&ta
   meas tran t_sr when ssum=$&vh rise=1 from=$&te to=$&ta
-  meas tran t_stf when v(strobe)=$&vh fall=1 from=$&te to=$&ta
   meas tran t_cf when csum=$&vh fall=1 from=$&te to=$&ta
   meas tran t_cr when csum=$&vh rise=1 from=$&te to=$&ta
-  if t_a0f < 0 | t_a1f < 0 | t_ff < 0 | t_sf < 0 | t_a0r < 0 | t_a1r < 0 | t_fr < 0 | t_sr < 0 | t_cf < 0 | t_cr < 0
+  if t_a0f lt 0 | t_a1f lt 0 | t_ff lt 0 | t_sf lt 0 | t_a0r lt 0 | t_a1r lt 0 | t_fr lt 0 | t_sr lt 0 | t_cf lt 0 | t_cr lt 0
     echo "measure failed: phase edges after CLK edge $&j"
     let failures = failures + 1
   else
@@ -128,7 +128,7 @@ while j < 83
     let c_nonoverlap = min(c_nonoverlap, t_cr - t_cf)
 
     * sampling instants for the half-period skew, one run of consecutive edges per release
-    if j > 57 | (j > 7 & j < 39)
+    if j gt 37 | (j gt 7 & j lt 25)
       let parity = j % 2
       let skew_sum[$&parity] = skew_sum[$&parity] + t_a0f - t_prev
       let skew_count[$&parity] = skew_count[$&parity] + 1
@@ -136,10 +136,11 @@ while j < 83
     let t_prev = t_a0f
 
     * strobe falls in the gap and rises after the delay line, outside rst
-    if (j > 16 & j < 39) | j > 62
+    if (j gt 12 & j lt 25) | j gt 40
       let t_str = -1
+      meas tran t_stf when v(strobe)=$&vh fall=1 from=$&te to=$&ta
       meas tran t_str when v(strobe)=$&vh rise=1 from=$&ta to=$&tz
-      if t_stf < 0 | t_str < 0
+      if t_stf lt 0 | t_str lt 0
         echo "measure failed: strobe after CLK edge $&j"
         let failures = failures + 1
       else
@@ -156,12 +157,12 @@ end
 
 * strobe stays low while rst is high
 let rst_strobe = -1
-meas tran rst_strobe max v(strobe) from=117n to=410n
-if rst_strobe < 0
+meas tran rst_strobe max v(strobe) from=117n to=310n
+if rst_strobe lt 0
   let failures = failures + 1
 end
 let strobe_in_rst = 0
-if rst_strobe > vh
+if rst_strobe gt vh
   let strobe_in_rst = 1
 end
 
@@ -170,10 +171,10 @@ let order_errors = vector(2)
 let segment = 0
 while segment < 2
   let j = 5
-  let j_end = 39
+  let j_end = 25
   if segment = 1
-    let j = 54
-    let j_end = 83
+    let j = 34
+    let j_end = 51
   end
   let started = 0
   let first_f = -1
@@ -209,43 +210,43 @@ while segment < 2
           meas tran va0 find v(a20) at=$&ts
           meas tran va1 find v(a21) at=$&ts
         end
-        if vf < 0 | vs < 0 | va0 < 0 | va1 < 0
+        if vf lt -0.5 | vs lt -0.5 | va0 lt -0.5 | va1 lt -0.5
           let failures = failures + 1
         end
-        let is_f = (vf > vh) & (va1 > vh) & (vs < vh) & (va0 < vh)
-        let is_s = (vs > vh) & (va0 > vh) & (vf < vh) & (va1 < vh)
-        let is_h = (vf < vh) & (vs < vh) & (va0 < vh) & (va1 < vh)
+        let is_f = (vf gt vh) & (va1 gt vh) & (vs lt vh) & (va0 lt vh)
+        let is_s = (vs gt vh) & (va0 gt vh) & (vf lt vh) & (va1 lt vh)
+        let is_h = (vf lt vh) & (vs lt vh) & (va0 lt vh) & (va1 lt vh)
         if is_f
-          if f_path > -1 & f_path <> k
+          if f_path gt -1 & f_path  ne  k
             let bad = 1
           end
           let f_path = k
         end
         if is_s
-          if s_path > -1 & s_path <> k
+          if s_path gt -1 & s_path  ne  k
             let bad = 1
           end
           let s_path = k
         end
-        if (is_f + is_s + is_h) <> 1
+        if (is_f + is_s + is_h)  ne  1
           let bad = 1
         end
         let at_time = at_time + 1
       end
       let k = k + 1
     end
-    if started = 0 & (f_path > -1 | s_path > -1)
+    if started = 0 & (f_path gt -1 | s_path gt -1)
       let started = 1
       let first_f = f_path
       let n = 0
-      if j % 2 = 1 | f_path < 0
+      if j % 2 = 1 | f_path lt 0
         let bad = 1
       end
     end
     if started = 1
       let expect_f = (first_f - n + 30) % 3
       let expect_s = (expect_f + 1) % 3
-      if f_path <> expect_f | s_path <> expect_s
+      if f_path  ne  expect_f | s_path  ne  expect_s
         let bad = 1
       end
       let n = n + 1
@@ -259,16 +260,61 @@ while segment < 2
   let segment = segment + 1
 end
 
+* 10 to 90 % edges of the outputs, first rise and fall after rst is released
+let edge_worst = 0
+let v10 = 0.2 * vh
+let v90 = 1.8 * vh
+let outputs = 0
+while outputs < 7
+  let tr = -1
+  let tf = -1
+  if outputs = 0
+    meas tran tr trig v(f0) val=$&v10 rise=1 td=300n targ v(f0) val=$&v90 rise=1 td=300n
+    meas tran tf trig v(f0) val=$&v90 fall=1 td=300n targ v(f0) val=$&v10 fall=1 td=300n
+  end
+  if outputs = 1
+    meas tran tr trig v(f0b) val=$&v10 rise=1 td=300n targ v(f0b) val=$&v90 rise=1 td=300n
+    meas tran tf trig v(f0b) val=$&v90 fall=1 td=300n targ v(f0b) val=$&v10 fall=1 td=300n
+  end
+  if outputs = 2
+    meas tran tr trig v(s0) val=$&v10 rise=1 td=300n targ v(s0) val=$&v90 rise=1 td=300n
+    meas tran tf trig v(s0) val=$&v90 fall=1 td=300n targ v(s0) val=$&v10 fall=1 td=300n
+  end
+  if outputs = 3
+    meas tran tr trig v(s0b) val=$&v10 rise=1 td=300n targ v(s0b) val=$&v90 rise=1 td=300n
+    meas tran tf trig v(s0b) val=$&v90 fall=1 td=300n targ v(s0b) val=$&v10 fall=1 td=300n
+  end
+  if outputs = 4
+    meas tran tr trig v(a00) val=$&v10 rise=1 td=300n targ v(a00) val=$&v90 rise=1 td=300n
+    meas tran tf trig v(a00) val=$&v90 fall=1 td=300n targ v(a00) val=$&v10 fall=1 td=300n
+  end
+  if outputs = 5
+    meas tran tr trig v(strobe) val=$&v10 rise=1 td=300n targ v(strobe) val=$&v90 rise=1 td=300n
+    meas tran tf trig v(strobe) val=$&v90 fall=1 td=300n targ v(strobe) val=$&v10 fall=1 td=300n
+  end
+  if outputs = 6
+    meas tran tr trig v(c1b) val=$&v10 rise=1 td=300n targ v(c1b) val=$&v90 rise=1 td=300n
+    meas tran tf trig v(c1b) val=$&v90 fall=1 td=300n targ v(c1b) val=$&v10 fall=1 td=300n
+  end
+  if tr lt 0 | tf lt 0
+    echo "measure failed: edge of output $&outputs"
+    let failures = failures + 1
+  else
+    let edge_worst = max(edge_worst, max(tr, tf))
+  end
+  let outputs = outputs + 1
+end
+
 * supply power while running and current in power-down
 let p_run = -1
 let i_pd = -1
-meas tran p_run avg i(vdd) from=435.05n to=985.05n
-meas tran i_pd avg i(vdd) from=1100n to=1300n
+meas tran p_run avg i(vdd) from=335.05n to=635.05n
+meas tran i_pd avg i(vdd) from=700n to=830n
 if p_run = -1 | i_pd = -1
   let failures = failures + 1
 end
 
-if failures > 0
+if failures gt 0
   echo "$&failures measures failed, figures withheld"
 else
   let sep_a0_a1_ps = sep_a0_a1 * 1e12
@@ -288,6 +334,7 @@ else
   let half_skew_ps = abs(skew_sum[1] / skew_count[1] - skew_sum[0] / skew_count[0]) / 2 * 1e12
   let power_uw = -p_run * 2 * vh * 1e6
   let pd_current_na = abs(i_pd) * 1e9
+  let edge_ps = edge_worst * 1e12
   echo "sep_a0_a1_ps = $&sep_a0_a1_ps"
   echo "sep_a1_b_ps = $&sep_a1_b_ps"
   echo "gap_ps = $&gap_ps"
@@ -304,6 +351,7 @@ else
   echo "order_errors_high = $&order_errors_high"
   echo "order_errors_low = $&order_errors_low"
   echo "half_skew_ps = $&half_skew_ps"
+  echo "edge_ps = $&edge_ps"
   echo "power_uw = $&power_uw"
   echo "pd_current_na = $&pd_current_na"
 end

@@ -1,9 +1,10 @@
 * benpnp bench harness
 .include ../circuits/benpnp.sp
 
-* supply with an optional tone, through the package resistance
+* supply with an optional tone, through the package resistance, decoupled at the pin
 vsupply vdd_source 0 dc {vdd} sin({vdd} {vdd_tone} {tone_hz})
 rsupply vdd_source vdd 0.5
+csupply vdd 0 1n
 
 * bench reference, VCM = VDD/2, REFP - REFN = vref_dac
 vvcm vcm_source 0 {vdd/2}

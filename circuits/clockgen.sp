@@ -70,9 +70,9 @@ xdy   line_y y1 y3 y5 y8 y9 vdd vss cg_taps
 xdz   line_z z1 z3 z5 z8 z9 vdd vss cg_taps
 
 * path drivers: path 0 is F in x and S in z, path 1 F in y and S in x, path 2 F in z and S in y
-xp0   x3 x5 x8 x9 z1 z5 z8 f0 f0b s0 s0b a00 a01 vdd vss cg_path
-xp1   y3 y5 y8 y9 x1 x5 x8 f1 f1b s1 s1b a10 a11 vdd vss cg_path
-xp2   z3 z5 z8 z9 y1 y5 y8 f2 f2b s2 s2b a20 a21 vdd vss cg_path
+xp0   x3 x5 x8 x9 line_z z5 z8 f0 f0b s0 s0b a00 a01 vdd vss cg_path
+xp1   y3 y5 y8 y9 line_x x5 x8 f1 f1b s1 s1b a10 a11 vdd vss cg_path
+xp2   z3 z5 z8 z9 line_y y5 y8 f2 f2b s2 s2b a20 a21 vdd vss cg_path
 
 * edge timing of the two CLK halves, low until run
 xgp   gate_p ceb runb vdd vss cg_nor2
@@ -98,8 +98,8 @@ xwinb winb win vdd vss cg_inv
 xpre  ramp winb vdd vdd sg13_lv_pmos w=1u l=0.13u
 * same size as the idelay reference, so it carries 5 uA
 xstv  ramp idelay vss vss sg13_lv_nmos w=1u l=1u
-* 80 fF plus about 10 fF of junctions and gates for 11 ns at 5 uA to mid-rail
-xcr   ramp vss cap_cmim w=7.3u l=7.3u
+* 61 fF plus about 10 fF of junctions and gates for 11 ns at 5 uA to mid-rail
+xcr   ramp vss cap_cmim w=6.4u l=6.4u
 * long channels limit the crowbar current on the slow ramp
 xtr1p trip1 ramp vdd vdd sg13_lv_pmos w=0.3u l=0.5u
 xtr1n trip1 ramp vss vss sg13_lv_nmos w=0.3u l=0.5u
@@ -148,9 +148,9 @@ xd13 t13 t12 vdd vss cg_delay
 xi13 t13b t13 vdd vss cg_inv
 .ends cg_window
 
-* phases of one path: ak0 and sk from its S line, ak1 and fk from its F line
-.subckt cg_path f3 f5 f8 f9 s1 s5 s8 f fb s sb a0 a1 vdd vss
-xa0  a0n s1 s8 vdd vss cg_nand2
+* phases of one path: ak0 and sk from its S line, ak0 falling with the line itself, ak1 and fk from its F line
+.subckt cg_path f3 f5 f8 f9 s0 s5 s8 f fb s sb a0 a1 vdd vss
+xa0  a0n s0 s8 vdd vss cg_nand2
 xa0d a0 a0n vdd vss cg_drive_a
 xa1  a1n f3 f8 vdd vss cg_nand2
 xa1d a1 a1n vdd vss cg_drive_a
@@ -167,10 +167,10 @@ xsbd sb si vdd vss cg_drive
 * unit delay of 0.1 ns at typical
 .subckt cg_delay y a vdd vss
 * channel length sets the delay
-xp1 mid a vdd vdd sg13_lv_pmos w=0.6u l=0.28u
-xn1 mid a vss vss sg13_lv_nmos w=0.3u l=0.28u
-xp2 y mid vdd vdd sg13_lv_pmos w=0.6u l=0.28u
-xn2 y mid vss vss sg13_lv_nmos w=0.3u l=0.28u
+xp1 mid a vdd vdd sg13_lv_pmos w=0.6u l=0.22u
+xn1 mid a vss vss sg13_lv_nmos w=0.3u l=0.22u
+xp2 y mid vdd vdd sg13_lv_pmos w=0.6u l=0.22u
+xn2 y mid vss vss sg13_lv_nmos w=0.3u l=0.22u
 .ends cg_delay
 
 * output driver for 40 fF

@@ -15,8 +15,8 @@ xlpm  om op vdd vdd sg13_lv_pmos w=2u l=0.13u
 xlpp  op om vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * reset to vdd while clk is low; outputs sized for valid to fall within 0.2 ns
-xrom  om clk vdd vdd sg13_lv_pmos w=2u l=0.13u
-xrop  op clk vdd vdd sg13_lv_pmos w=2u l=0.13u
+xrom  om clk vdd vdd sg13_lv_pmos w=3u l=0.13u
+xrop  op clk vdd vdd sg13_lv_pmos w=3u l=0.13u
 xrxm  xm clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 xrxp  xp clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 
@@ -55,6 +55,6 @@ xnb y b vss vss sg13_lv_nmos w=0.75u l=0.13u
 * half of the valid driver
 xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u
 xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xna y a mid vss sg13_lv_nmos w=1u l=0.13u
-xnb mid b vss vss sg13_lv_nmos w=1u l=0.13u
+xna y a mid vss sg13_lv_nmos w=1.5u l=0.13u
+xnb mid b vss vss sg13_lv_nmos w=1.5u l=0.13u
 .ends cmp_nand2

@@ -1,59 +1,43 @@
 * DAC select driver
 
-* inverter
-.subckt dac_driver_inv y a vdd vss wn=0.5u wp=1u
-xn y a vss vss sg13_lv_nmos w={wn} l=0.13u
-xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
-.ends dac_driver_inv
-
 * select latch and break-before-make outputs of one path
-.subckt dac_driver_path q qb valid s dp dpb dn dnb z zb vdd vss
-* set latch: selb = not (s and (valid and q or sel)), cleared while s is low
-xpn1 dpbi s x1 vss sg13_lv_nmos w=0.5u l=0.13u
-xpn2 x1 valid x2 vss sg13_lv_nmos w=0.5u l=0.13u
-xpn3 x2 q vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpn4 x1 dpi vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpp1 dpbi s vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xpp2 y1 valid vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpp3 y1 q vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpp4 dpbi dpi y1 vdd sg13_lv_pmos w=1u l=0.13u
-xpi dpi dpbi vdd vss dac_driver_inv
+* The select nodes are dynamic: precharged high while s is low, pulled low once
+* by the decision, and held low until s falls even if late drops first.
+.subckt dac_driver_path q qb late s dp dpb dn dnb z zb vdd vss
+* precharge while s is low
+xrp setp s vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xrn setn s vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
-xnn1 dnbi s w1 vss sg13_lv_nmos w=0.5u l=0.13u
-xnn2 w1 valid w2 vss sg13_lv_nmos w=0.5u l=0.13u
-xnn3 w2 qb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xnn4 w1 dni vss vss sg13_lv_nmos w=0.5u l=0.13u
-xnp1 dnbi s vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xnp2 v1 valid vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnp3 v1 qb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnp4 dnbi dni v1 vdd sg13_lv_pmos w=1u l=0.13u
-xni dni dnbi vdd vss dac_driver_inv
+* Share join between the two sides, because q and qb are never both high.
+xqp setp q join vss sg13_lv_nmos w=1u l=0.13u
+xqn setn qb join vss sg13_lv_nmos w=1u l=0.13u
+xva join late foot vss sg13_lv_nmos w=1u l=0.13u
+* foot shared with the zb stack
+xft foot s vss vss sg13_lv_nmos w=2u l=0.13u
 
-* VCM select while s is high and undecided
-xzn1 zbi s u1 vss sg13_lv_nmos w=1u l=0.13u
-xzn2 u1 dpbi u2 vss sg13_lv_nmos w=1u l=0.13u
-xzn3 u2 dnbi vss vss sg13_lv_nmos w=1u l=0.13u
-xzp1 zbi s vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xzp2 zbi dpbi vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xzp3 zbi dnbi vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-* drivers for four gates of 4 um, about 60 fF a line
-xz z zbi vdd vss dac_driver_inv wn=2u wp=4u
-xzb zb z vdd vss dac_driver_inv wn=2u wp=4u
+* zb low while s is high and undecided
+xzp1 zb s vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xzp2 zb setp vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xzp3 zb setn vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xzn1 zb setp zmid vss sg13_lv_nmos w=1u l=0.13u
+xzn2 zmid setn foot vss sg13_lv_nmos w=1u l=0.13u
+* four gates of 4 um and wiring, about 35 fF
+xzn z zb vss vss sg13_lv_nmos w=2u l=0.13u
+xzp z zb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* Gate each select with z, so that Bd leaves VCM before it reaches a reference.
-xdpn1 dpo dpbi vss vss sg13_lv_nmos w=0.5u l=0.13u
-xdpn2 dpo z vss vss sg13_lv_nmos w=0.5u l=0.13u
-xdpp1 t1 dpbi vdd vdd sg13_lv_pmos w=1u l=0.13u
-xdpp2 dpo z t1 vdd sg13_lv_pmos w=1u l=0.13u
-xdpb dpb dpo vdd vss dac_driver_inv wn=1u wp=2u
-xdp dp dpb vdd vss dac_driver_inv wn=3u wp=6u
+* Pull dp up only once z is low, so Bd leaves VCM before it reaches a reference.
+* No pull-down on z is needed because z high implies setp high.
+xdp1 dpm setp vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xdp2 dp z dpm vdd sg13_lv_pmos w=1.5u l=0.13u
+xdp3 dp setp vss vss sg13_lv_nmos w=1u l=0.13u
+xdpbn dpb dp vss vss sg13_lv_nmos w=1u l=0.13u
+xdpbp dpb dp vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-xdnn1 dno dnbi vss vss sg13_lv_nmos w=0.5u l=0.13u
-xdnn2 dno z vss vss sg13_lv_nmos w=0.5u l=0.13u
-xdnp1 t2 dnbi vdd vdd sg13_lv_pmos w=1u l=0.13u
-xdnp2 dno z t2 vdd sg13_lv_pmos w=1u l=0.13u
-xdnb dnb dno vdd vss dac_driver_inv wn=1u wp=2u
-xdn dn dnb vdd vss dac_driver_inv wn=3u wp=6u
+xdn1 dnm setn vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xdn2 dn z dnm vdd sg13_lv_pmos w=1.5u l=0.13u
+xdn3 dn setn vss vss sg13_lv_nmos w=1u l=0.13u
+xdnbn dnb dn vss vss sg13_lv_nmos w=1u l=0.13u
+xdnbp dnb dn vdd vdd sg13_lv_pmos w=2u l=0.13u
 .ends dac_driver_path
 
 .subckt dac_driver q qb valid
@@ -61,7 +45,15 @@ xdn dn dnb vdd vss dac_driver_inv wn=3u wp=6u
 + s1 dp1 dp1b dn1 dn1b z1 z1b
 + s2 dp2 dp2b dn2 dn2b z2 z2b
 + vdd vss
-x0 q qb valid s0 dp0 dp0b dn0 dn0b z0 z0b vdd vss dac_driver_path
-x1 q qb valid s1 dp1 dp1b dn1 dn1b z1 z1b vdd vss dac_driver_path
-x2 q qb valid s2 dp2 dp2b dn2 dn2b z2 z2b vdd vss dac_driver_path
+* Delay the rise of valid, because the comparator raises valid about one gate
+* delay before its output latch has taken the new decision. The fall is not
+* delayed, because the next path's s may rise right after valid falls.
+xv1n validb valid vss vss sg13_lv_nmos w=0.5u l=0.8u
+xv1p validb valid vdd vdd sg13_lv_pmos w=2u l=0.13u
+xv2n late validb vss vss sg13_lv_nmos w=1u l=0.13u
+xv2p late validb vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+x0 q qb late s0 dp0 dp0b dn0 dn0b z0 z0b vdd vss dac_driver_path
+x1 q qb late s1 dp1 dp1b dn1 dn1b z1 z1b vdd vss dac_driver_path
+x2 q qb late s2 dp2 dp2b dn2 dn2b z2 z2b vdd vss dac_driver_path
 .ends dac_driver

@@ -3,10 +3,10 @@
 .subckt ota vgp vgn outp outn cmfb vbn vbp vbcn vbcp pd vdd vss
 
 * input pair and tail
-* L = 0.5 um keeps Vgs near 0.36 V at ss, -20 C (short channels sit higher); 100 uA each gives gm near 1.7 mS
+* L = 0.5 um keeps Vgs near 0.41 V at ss, -20 C (short channels sit higher); 100 uA each gives gm near 1.7 mS
 xm1 foldp vgp tail vss sg13_lv_nmos w=40u l=0.5u ng=8
 xm2 foldn vgn tail vss sg13_lv_nmos w=40u l=0.5u ng=8
-* 200 uA, 20 times the bias diode; wide for a low Vds, 2 um so that its current tracks the vbcm replica
+* 200 uA, 20 times the bias diode; wide for a low Vds, 4 um fingers like the vbp reference finger that sets the top and replica currents
 xmt tail vbn vss vss sg13_lv_nmos w=160u l=2u ng=40
 
 * top current sources

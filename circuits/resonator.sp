@@ -10,21 +10,10 @@ xp x onb y vdd sg13_lv_pmos w={wp} l=0.2u
 * bootstrapped node-A switch
 * The bottom plate follows the sense side, which must be the low-impedance or
 * charge-neutral side (out for the sample switch, vg for the feedback switch).
-.subckt resonator_switch a sense ctl vdd vss
-* local phase copies
-xi1n ctlb ctl vss vss sg13_lv_nmos w=0.5u l=0.13u
-xi1p ctlb ctl vdd vdd sg13_lv_pmos w=1u l=0.13u
-xi2n ctlr ctlb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xi2p ctlr ctlb vdd vdd sg13_lv_pmos w=1u l=0.13u
-* Release the bottom plate late, after the gate has reached VDD, because a
-* floating bottom plate would dip below ground while the gate charges.
-xd1n hold1 ctlr vss vss sg13_lv_nmos w=0.5u l=0.3u
-xd1p hold1 ctlr vdd vdd sg13_lv_pmos w=1u l=0.3u
-xd2n hold2 hold1 vss vss sg13_lv_nmos w=0.5u l=0.3u
-xd2p hold2 hold1 vdd vdd sg13_lv_pmos w=1u l=0.3u
-xd3n hold hold2 vss vss sg13_lv_nmos w=1u l=0.3u
-xd3p hold hold2 vdd vdd sg13_lv_pmos w=2u l=0.3u
-
+* Clear is the complement of the B-side phase of the same path, which falls with
+* or after on and rises 0.2 to 0.4 ns after on has fallen, so the bottom plate is
+* grounded only while the switch is open.
+.subckt resonator_switch a sense on clear vdd vss
 * main switch, 300 to 350 ohm at slow with 0.9 VDD boost
 xs a gate sense vss sg13_lv_nmos w=4u l=0.13u ng=2
 
@@ -37,21 +26,24 @@ cgate gate vss 2f
 * recharge to VDD while open, off once the gate is boosted
 xm1 top gate vdd top sg13_lv_pmos w=1u l=0.13u
 * bottom plate to ground while open
-xm3 bottom hold vss vss sg13_lv_nmos w=4u l=0.13u
+xm3 bottom clear vss vss sg13_lv_nmos w=1u l=0.13u
 * bottom plate to the sense side while closed
 xm4 bottom gate sense vss sg13_lv_nmos w=1u l=0.13u
 
-* boosted charge onto the gate
-xm8 gate ctrl top top sg13_lv_pmos w=1u l=0.13u
-* hold xm8 off while open
-xm5 ctrl gate top top sg13_lv_pmos w=0.5u l=0.13u
-* start xm8, then keep its gate one VDD below the top plate
-xm6 ctrl ctlr bottom vss sg13_lv_nmos w=0.5u l=0.13u
-xm9 ctrl gate bottom vss sg13_lv_nmos w=0.5u l=0.13u
+* boosted charge onto the gate, weak so that xm7 wins at turn-off
+xm8 gate ctrl top top sg13_lv_pmos w=0.5u l=0.13u
+* Run this inverter from the capacitor, so that ctrl sits at the top plate while
+* open and at the bottom plate while closed. Keep xm5 weak so that xm9 wins once
+* xm7 has lifted the gate.
+xm5 ctrl gate top top sg13_lv_pmos w=0.3u l=0.13u
+xm9 ctrl gate bottom vss sg13_lv_nmos w=1u l=0.13u
 
-* gate discharge, cascoded to keep the pulldown within VDD
-xm7 gate vdd mid vss sg13_lv_nmos w=3u l=0.13u
-xm10 mid ctlb vss vss sg13_lv_nmos w=3u l=0.13u
+* Discharge the gate into the phase line itself. With its gate at VDD this
+* device is off while the line is high and the gate boosted, and at turn-on it
+* lifts the gate to VDD - Vth ahead of xm8. It conducts only once the line is a
+* threshold below VDD, so its drain-source voltage peaks near the channel
+* voltage plus Vth at turn-off. The width keeps that peak short.
+xm7 gate vdd on vss sg13_lv_nmos w=8u l=0.13u
 .ends resonator_switch
 
 * one side of one path
@@ -77,9 +69,9 @@ cbs bs vss 10f
 cbd bd vss 10f
 cl l vss 0.2f
 
-* node A switches
-xa0 a out a0 vdd vss resonator_switch
-xa1 a vg a1 vdd vss resonator_switch
+* node A switches, bottom plates cleared by the B-side phase of the same role
+xa0 a out a0 sb vdd vss resonator_switch
+xa1 a vg a1 fb vdd vss resonator_switch
 
 * feedback, 2 kohm each at slow, 1 kohm for the path
 xfs bs out f fb vdd vss resonator_gate wn=7u wp=7u
