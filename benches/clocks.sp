@@ -1,17 +1,20 @@
 Clock generator edge order, strobe delay and start-up order
 
-* supplies; the comparator load has its own so that the clock generator power is seen alone
+.include ../circuits/resonator.sp
+
+* supplies; the comparator and the switch copies have their own, so that the clock generator power is seen alone
 vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
+vdds vdds 0 {vdd}
 
 * 20 MHz clock with exactly 50 % duty at mid-rail
 vck ckin 0 pulse(0 {vdd} 10n 100p 100p 24.9n 50n)
 rck ckin clk 50
 
 * pd released inside a high half, raised, then released inside a low half; rst held after each release
-vpd pdin 0 pwl(0 {vdd} 117n {vdd} 117.1n 0 650n 0 650.1n {vdd} 847n {vdd} 847.1n 0)
+vpd pdin 0 pwl(0 {vdd} 117n {vdd} 117.1n 0 400n 0 400.1n {vdd} 497n {vdd} 497.1n 0)
 rpd pdin pd 500
-vrst rstin 0 pwl(0 {vdd} 300n {vdd} 300.1n 0 650n 0 650.1n {vdd} 1000n {vdd} 1000.1n 0)
+vrst rstin 0 pwl(0 {vdd} 160n {vdd} 160.1n 0 400n 0 400.1n {vdd} 530n {vdd} 530.1n 0)
 rrst rstin rst 500
 
 * idelay reference from a bench current
@@ -22,25 +25,56 @@ xref idelay idelay 0 0 sg13_lv_nmos w=1u l=1u
 xdut clk pd rst idelay f0 f0b s0 s0b a00 a01 f1 f1b s1 s1b a10 a11 f2 f2b s2 s2b a20 a21
 + strobe c1 c1b c2 c2b vdd 0 clockgen
 
-* loads: switch controls, bootstrap inputs, CMFB switches and the comparator clock
-cf0 f0 0 40f
-cf0b f0b 0 40f
-cs0 s0 0 40f
-cs0b s0b 0 40f
-cf1 f1 0 40f
-cf1b f1b 0 40f
-cs1 s1 0 40f
-cs1b s1b 0 40f
-cf2 f2 0 40f
-cf2b f2b 0 40f
-cs2 s2 0 40f
-cs2b s2b 0 40f
-ca00 a00 0 20f
-ca01 a01 0 20f
-ca10 a10 0 20f
-ca11 a11 0 20f
-ca20 a20 0 20f
-ca21 a21 0 20f
+* B-side switch controls with wiring: fk, fkb 200 fF, sk, skb 60 fF
+cf0 f0 0 200f
+cf0b f0b 0 200f
+cs0 s0 0 60f
+cs0b s0b 0 60f
+cf1 f1 0 200f
+cf1b f1b 0 200f
+cs1 s1 0 60f
+cs1b s1b 0 60f
+cf2 f2 0 200f
+cf2b f2b 0 200f
+cs2 s2 0 60f
+cs2b s2b 0 60f
+
+* ak lines: 100 fF of wiring plus the two bootstrapped switches each one drives
+vsense sense0 0 0.6
+rsense sense0 sense 50
+ca00 a00 0 100f
+ca01 a01 0 100f
+ca10 a10 0 100f
+ca11 a11 0 100f
+ca20 a20 0 100f
+ca21 a21 0 100f
+xw00p n00p sense a00 s0b vdds 0 resonator_switch
+xw00n n00n sense a00 s0b vdds 0 resonator_switch
+xw01p n01p sense a01 f0b vdds 0 resonator_switch
+xw01n n01n sense a01 f0b vdds 0 resonator_switch
+xw10p n10p sense a10 s1b vdds 0 resonator_switch
+xw10n n10n sense a10 s1b vdds 0 resonator_switch
+xw11p n11p sense a11 f1b vdds 0 resonator_switch
+xw11n n11n sense a11 f1b vdds 0 resonator_switch
+xw20p n20p sense a20 s2b vdds 0 resonator_switch
+xw20n n20n sense a20 s2b vdds 0 resonator_switch
+xw21p n21p sense a21 f2b vdds 0 resonator_switch
+xw21n n21n sense a21 f2b vdds 0 resonator_switch
+* node A of each switch, about 1 pF
+cn00p n00p 0 1p
+cn00n n00n 0 1p
+cn01p n01p 0 1p
+cn01n n01n 0 1p
+cn10p n10p 0 1p
+cn10n n10n 0 1p
+cn11p n11p 0 1p
+cn11n n11n 0 1p
+cn20p n20p 0 1p
+cn20n n20n 0 1p
+cn21p n21p 0 1p
+cn21n n21n 0 1p
+
+* CMFB switches and the comparator clock
 cc1 c1 0 10f
 cc1b c1b 0 10f
 cc2 c2 0 10f
@@ -53,12 +87,13 @@ cqb qb 0 10f
 cvalid valid 0 10f
 
 .option method=gear reltol=1e-4
-.save v(clk) v(vdd) i(vdd) v(strobe) v(c1) v(c2) v(f0) v(f1) v(f2) v(s0) v(s1) v(s2)
-+ v(a00) v(a01) v(a10) v(a11) v(a20) v(a21) v(f0b) v(s0b) v(c1b)
+.save v(clk) v(vdd) i(vdd) v(strobe) v(c1) v(c2) v(c1b) v(c2b)
++ v(f0) v(f1) v(f2) v(s0) v(s1) v(s2) v(f0b) v(f1b) v(f2b) v(s0b) v(s1b) v(s2b)
++ v(a00) v(a01) v(a10) v(a11) v(a20) v(a21)
 
 .control
 set num_threads=1
-tran 20p 1300n uic
+tran 20p 765n uic
 let vh = v(vdd)[0] / 2
 let failures = 0
 let big = 1
@@ -68,7 +103,7 @@ let fsum = v(f0) + v(f1) + v(f2)
 let ssum = v(s0) + v(s1) + v(s2)
 let csum = v(c1) + v(c2)
 
-* CLK edges at 10.05 ns + j 25 ns, even j rising; first active edges 6 and 36
+* CLK edges at 10.05 ns + j 25 ns, even j rising; first active edges 6 and 20
 let sep_a0_a1 = big
 let sep_a1_b = big
 let gap = big
@@ -81,16 +116,16 @@ let c_nonoverlap = big
 let strobe_low = big
 let strobe_max = 0
 let strobe_min = big
-let skew_sum = vector(2)
-let skew_count = vector(2)
+let skew_sum = vector(2) * 0
+let skew_count = vector(2) * 0
 let t_prev = 0
 let j = 7
-while j < 51
-  if j = 25
-    let j = 37
+while j < 30
+  if j = 16
+    let j = 21
   end
   let te = 10.05n + j * 25n
-  let ta = te + 3n
+  let ta = te + 5n
   let tz = te + 24n
   let t_a0f = -1
   let t_a1f = -1
@@ -128,7 +163,7 @@ while j < 51
     let c_nonoverlap = min(c_nonoverlap, t_cr - t_cf)
 
     * sampling instants for the half-period skew, one run of consecutive edges per release
-    if j gt 37 | (j gt 7 & j lt 25)
+    if j gt 21 | (j gt 7 & j lt 16)
       let parity = j % 2
       let skew_sum[$&parity] = skew_sum[$&parity] + t_a0f - t_prev
       let skew_count[$&parity] = skew_count[$&parity] + 1
@@ -136,7 +171,7 @@ while j < 51
     let t_prev = t_a0f
 
     * strobe falls in the gap and rises after the delay line, outside rst
-    if (j gt 12 & j lt 25) | j gt 40
+    if (j gt 7 & j lt 16) | j gt 21
       let t_str = -1
       meas tran t_stf when v(strobe)=$&vh fall=1 from=$&te to=$&ta
       meas tran t_str when v(strobe)=$&vh rise=1 from=$&ta to=$&tz
@@ -157,24 +192,27 @@ end
 
 * strobe stays low while rst is high
 let rst_strobe = -1
-meas tran rst_strobe max v(strobe) from=117n to=310n
-if rst_strobe lt 0
+let rst_strobe2 = -1
+meas tran rst_strobe max v(strobe) from=117n to=158n
+meas tran rst_strobe2 max v(strobe) from=497n to=528n
+if rst_strobe lt 0 | rst_strobe2 lt 0
   let failures = failures + 1
 end
+let rst_strobe = max(rst_strobe, rst_strobe2)
 let strobe_in_rst = 0
 if rst_strobe gt vh
   let strobe_in_rst = 1
 end
 
 * roles read early and late in every sample after each release
-let order_errors = vector(2)
+let order_errors = vector(2) * 0
 let segment = 0
 while segment < 2
-  let j = 5
-  let j_end = 25
+  let j = 4
+  let j_end = 16
   if segment = 1
-    let j = 34
-    let j_end = 51
+    let j = 16
+    let j_end = 30
   end
   let started = 0
   let first_f = -1
@@ -187,7 +225,7 @@ while segment < 2
     while k < 3
       let at_time = 0
       while at_time < 2
-        let ts = 10.05n + j * 25n + 2n + at_time * 22.5n
+        let ts = 10.05n + j * 25n + 6n + at_time * 18.5n
         let vf = -1
         let vs = -1
         let va0 = -1
@@ -260,56 +298,91 @@ while segment < 2
   let segment = segment + 1
 end
 
-* 10 to 90 % edges of the outputs, first rise and fall after rst is released
+* 10 to 90 % edges of every output, first rise and fall after rst is released
 let edge_worst = 0
 let v10 = 0.2 * vh
 let v90 = 1.8 * vh
-let outputs = 0
-while outputs < 7
+foreach line f0 f0b s0 s0b a00 a01 f1 f1b s1 s1b a10 a11 f2 f2b s2 s2b a20 a21 strobe c1 c1b c2 c2b
   let tr = -1
   let tf = -1
-  if outputs = 0
-    meas tran tr trig v(f0) val=$&v10 rise=1 td=300n targ v(f0) val=$&v90 rise=1 td=300n
-    meas tran tf trig v(f0) val=$&v90 fall=1 td=300n targ v(f0) val=$&v10 fall=1 td=300n
-  end
-  if outputs = 1
-    meas tran tr trig v(f0b) val=$&v10 rise=1 td=300n targ v(f0b) val=$&v90 rise=1 td=300n
-    meas tran tf trig v(f0b) val=$&v90 fall=1 td=300n targ v(f0b) val=$&v10 fall=1 td=300n
-  end
-  if outputs = 2
-    meas tran tr trig v(s0) val=$&v10 rise=1 td=300n targ v(s0) val=$&v90 rise=1 td=300n
-    meas tran tf trig v(s0) val=$&v90 fall=1 td=300n targ v(s0) val=$&v10 fall=1 td=300n
-  end
-  if outputs = 3
-    meas tran tr trig v(s0b) val=$&v10 rise=1 td=300n targ v(s0b) val=$&v90 rise=1 td=300n
-    meas tran tf trig v(s0b) val=$&v90 fall=1 td=300n targ v(s0b) val=$&v10 fall=1 td=300n
-  end
-  if outputs = 4
-    meas tran tr trig v(a00) val=$&v10 rise=1 td=300n targ v(a00) val=$&v90 rise=1 td=300n
-    meas tran tf trig v(a00) val=$&v90 fall=1 td=300n targ v(a00) val=$&v10 fall=1 td=300n
-  end
-  if outputs = 5
-    meas tran tr trig v(strobe) val=$&v10 rise=1 td=300n targ v(strobe) val=$&v90 rise=1 td=300n
-    meas tran tf trig v(strobe) val=$&v90 fall=1 td=300n targ v(strobe) val=$&v10 fall=1 td=300n
-  end
-  if outputs = 6
-    meas tran tr trig v(c1b) val=$&v10 rise=1 td=300n targ v(c1b) val=$&v90 rise=1 td=300n
-    meas tran tf trig v(c1b) val=$&v90 fall=1 td=300n targ v(c1b) val=$&v10 fall=1 td=300n
-  end
-  if tr lt 0 | tf lt 0
-    echo "measure failed: edge of output $&outputs"
+  let t10 = -1
+  let t90 = -1
+  meas tran t10 when v($line)=$&v10 rise=1 td=170n
+  meas tran t90 when v($line)=$&v90 rise=1 td=170n
+  let tr = t90 - t10
+  meas tran t90 when v($line)=$&v90 fall=1 td=170n
+  meas tran t10 when v($line)=$&v10 fall=1 td=$&t90
+  let tf = t10 - t90
+  if t10 lt 0 | t90 lt 0 | tr lt 0 | tf lt 0
+    echo "measure failed: edge of $line"
     let failures = failures + 1
   else
+    if max(tr, tf) gt edge_worst
+      set edge_line = $line
+    end
     let edge_worst = max(edge_worst, max(tr, tf))
   end
-  let outputs = outputs + 1
+end
+echo "slowest edge on $edge_line"
+
+* clear (skb, fkb) rises after its ak line has fallen, three times a path after each release
+let sep_clear = big
+let k = 0
+while k < 6
+  if k = 0
+    set ak = a00
+    set clear = s0b
+  end
+  if k = 1
+    set ak = a01
+    set clear = f0b
+  end
+  if k = 2
+    set ak = a10
+    set clear = s1b
+  end
+  if k = 3
+    set ak = a11
+    set clear = f1b
+  end
+  if k = 4
+    set ak = a20
+    set clear = s2b
+  end
+  if k = 5
+    set ak = a21
+    set clear = f2b
+  end
+  let n = 0
+  while n < 6
+    let t0 = 170n
+    let nf = n + 1
+    if n gt 2
+      let t0 = 530n
+      let nf = n - 2
+    end
+    let t_af = -1
+    let t_cr = -1
+    meas tran t_af when v($ak)=$&vh fall=$&nf td=$&t0
+    if t_af gt 0
+      meas tran t_cr when v($clear)=$&vh rise=1 from=$&t_af
+    end
+    if t_af lt 0 | t_cr lt 0
+      echo "measure failed: clear after $ak"
+      let failures = failures + 1
+    else
+      let sep_clear = min(sep_clear, t_cr - t_af)
+    end
+    let n = n + 1
+  end
+  let k = k + 1
 end
 
 * supply power while running and current in power-down
 let p_run = -1
 let i_pd = -1
-meas tran p_run avg i(vdd) from=335.05n to=635.05n
-meas tran i_pd avg i(vdd) from=700n to=830n
+meas tran p_run avg i(vdd) from=185.05n to=385.05n
+meas tran i_pd avg i(vdd) from=405.05n to=455.05n
 if p_run = -1 | i_pd = -1
   let failures = failures + 1
 end
@@ -321,6 +394,7 @@ else
   let sep_a1_b_ps = sep_a1_b * 1e12
   let gap_ps = gap * 1e12
   let sep_a1_f_ps = sep_a1_f * 1e12
+  let sep_ak_clear_ps = sep_clear * 1e12
   let sep_b_strobe_ps = sep_b_strobe * 1e12
   let sep_strobe_new_ps = sep_strobe_new * 1e12
   let sep_b_c_ps = sep_b_c * 1e12
@@ -339,6 +413,7 @@ else
   echo "sep_a1_b_ps = $&sep_a1_b_ps"
   echo "gap_ps = $&gap_ps"
   echo "sep_a1_f_ps = $&sep_a1_f_ps"
+  echo "sep_ak_clear_ps = $&sep_ak_clear_ps"
   echo "sep_b_strobe_ps = $&sep_b_strobe_ps"
   echo "sep_strobe_new_ps = $&sep_strobe_new_ps"
   echo "sep_b_c_ps = $&sep_b_c_ps"

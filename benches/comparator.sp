@@ -29,13 +29,14 @@ cqb qb 0 10f
 cvalid valid 0 10f
 
 .option method=gear reltol=1e-4
-.save v(inp) v(inn) v(sp) v(sn) v(clk) v(q) v(valid) v(vdd) i(vdd)
+.save v(inp) v(inn) v(sp) v(sn) v(clk) v(q) v(qb) v(valid) v(vdd) i(vdd)
 
 .control
 set num_threads=1
 let failures = 0
 let resolve_worst = 0
 let valid_fall_worst = 0
+let valid_margin_worst = 1
 let kick_worst = 0
 let kick_diff_worst = 0
 let offset_worst = 0
@@ -64,15 +65,20 @@ while run < 3
     let ts = 11.05n + k * 25n
     let tf = 25.55n + k * 25n
     let tq = -1
+    let tqb = -1
+    let tvr = -1
     let tv = -1
     meas tran tq when v(q)=$&vh cross=1 from=$&ts
+    meas tran tqb when v(qb)=$&vh cross=1 from=$&ts
+    meas tran tvr when v(valid)=$&vh rise=1 from=$&ts
     meas tran tv when v(valid)=$&vh fall=1 from=$&tf
-    if tq < 0 | tv < 0
+    if tq < 0 | tqb < 0 | tvr < 0 | tv < 0
       echo "measure failed: decision or valid in cycle $&k"
       let failures = failures + 1
     else
       let resolve_worst = max(resolve_worst, tq - ts)
       let valid_fall_worst = max(valid_fall_worst, tv - tf)
+      let valid_margin_worst = min(valid_margin_worst, tvr - max(tq, tqb))
     end
     let k = k + 1
   end
@@ -133,12 +139,14 @@ else
   let hysteresis_mv = hysteresis_worst * 1e3
   let resolve_ns = resolve_worst * 1e9
   let valid_fall_ns = valid_fall_worst * 1e9
+  let valid_after_q_ps = valid_margin_worst * 1e12
   let kickback_mv = kick_worst * 1e3
   let kickback_diff_mv = kick_diff_worst * 1e3
   echo "offset_mv = $&offset_mv"
   echo "hysteresis_mv = $&hysteresis_mv"
   echo "resolve_ns = $&resolve_ns"
   echo "valid_fall_ns = $&valid_fall_ns"
+  echo "valid_after_q_ps = $&valid_after_q_ps"
   echo "kickback_mv = $&kickback_mv"
   echo "kickback_diff_mv = $&kickback_diff_mv"
   echo "power_uw = $&power_uw"

@@ -32,7 +32,6 @@ echo "power_mw = $&power_mw"
 echo "power_vdd_mw = $&power_vdd_mw"
 echo "power_ref_mw = $&power_ref_mw"
 
-linearize v(clk) v(inp) v(inn) v(q) v(refp) v(refn)
 wrdata modulator.txt v(clk) v(inp) v(inn) v(q) v(refp) v(refn)
 .endc
 .end

@@ -21,15 +21,13 @@ save v(clk) v(inp) v(inn) v(outp) v(outn)
 * 50 % of full scale
 alterparam impulse = 0.25
 reset
-tran 0.25n 6.2u
-linearize v(clk) v(inp) v(inn) v(outp) v(outn)
+tran 0.5n 3.2u
 wrdata ringdown_large.txt v(clk) v(inp) v(inn) v(outp) v(outn)
 
 * 10 % of full scale
 alterparam impulse = 0.05
 reset
-tran 0.25n 6.2u
-linearize v(clk) v(inp) v(inn) v(outp) v(outn)
+tran 0.5n 3.2u
 wrdata ringdown_small.txt v(clk) v(inp) v(inn) v(outp) v(outn)
 .endc
 .end

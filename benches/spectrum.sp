@@ -19,7 +19,6 @@ set wr_vecnames
 save v(clk) v(inp) v(inn) v(q) v(refp) v(refn)
 tran 0.5n 53.73u
 
-linearize v(clk) v(inp) v(inn) v(q) v(refp) v(refn)
 wrdata modulator.txt v(clk) v(inp) v(inn) v(q) v(refp) v(refn)
 .endc
 .end

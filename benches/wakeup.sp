@@ -23,15 +23,13 @@ save v(clk) v(pd) v(outp) v(outn) i(vsupply) v(xdut.vbn) v(xdut.vbp) v(xdut.vbcn
 * sense node 0.5 V high
 alterparam cmfb_error = 0.5
 reset
-tran 0.5n 4.2u
-linearize v(clk) v(pd) v(outp) v(outn) i(vsupply) v(xdut.vbn) v(xdut.vbp) v(xdut.vbcn) v(xdut.vbcp) v(xdut.vbcm) v(xdut.vocm) v(xdut.idelay)
+tran 0.5n 2.7u
 wrdata wakeup_high.txt v(clk) v(pd) v(outp) v(outn) i(vsupply) v(xdut.vbn) v(xdut.vbp) v(xdut.vbcn) v(xdut.vbcp) v(xdut.vbcm) v(xdut.vocm) v(xdut.idelay)
 
 * sense node 0.5 V low
 alterparam cmfb_error = -0.5
 reset
-tran 0.5n 4.2u
-linearize v(clk) v(pd) v(outp) v(outn) i(vsupply) v(xdut.vbn) v(xdut.vbp) v(xdut.vbcn) v(xdut.vbcp) v(xdut.vbcm) v(xdut.vocm) v(xdut.idelay)
+tran 0.5n 2.7u
 wrdata wakeup_low.txt v(clk) v(pd) v(outp) v(outn) i(vsupply) v(xdut.vbn) v(xdut.vbp) v(xdut.vbcn) v(xdut.vbcp) v(xdut.vbcm) v(xdut.vocm) v(xdut.idelay)
 
 * 10 us of power-down
@@ -39,8 +37,7 @@ alterparam cmfb_error = 0
 alterparam t_pd = 10.01u
 alterparam t_rst = 10.8003u
 reset
-tran 0.5n 14.1u
-linearize v(clk) v(pd) v(outp) v(outn) i(vsupply) v(xdut.vbn) v(xdut.vbp) v(xdut.vbcn) v(xdut.vbcp) v(xdut.vbcm) v(xdut.vocm) v(xdut.idelay)
+tran 0.5n 12.6u
 wrdata wakeup_long.txt v(clk) v(pd) v(outp) v(outn) i(vsupply) v(xdut.vbn) v(xdut.vbp) v(xdut.vbcn) v(xdut.vbcp) v(xdut.vbcm) v(xdut.vocm) v(xdut.idelay)
 .endc
 .end

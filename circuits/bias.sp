@@ -16,7 +16,7 @@ xmref vbn vbn vss vss sg13_lv_nmos w=8u l=2u ng=2
 * 5 uA for the vbp diode, one OTA tail finger
 * The cascode copies an input device at the input common mode, so this finger sits at the tail's Vds and the top sources track the tail.
 xmnp nmid vbn vss vss sg13_lv_nmos w=4u l=2u
-xmncas vbp vicm nmid vss sg13_lv_nmos w=2u l=0.5u
+xmncas vbp vocm nmid vss sg13_lv_nmos w=2u l=0.5u
 * 2.5 uA for the vbcp diode
 xmncp vbcp vbn vss vss sg13_lv_nmos w=2u l=2u
 
@@ -47,12 +47,13 @@ xmrs rmid vbcm vss vss sg13_lv_nmos w=2u l=1u
 * delay reference
 xmdl idelay idelay vss vss sg13_lv_nmos w=1u l=1u
 
-* output and input common-mode divider
-* 35:37 puts VOCM at 0.514 VDD, a little above VCM for the tail; the tap at 38/72 is the OTA input common mode, 2 VOCM - VCM; 6 uA at 1.2 V
+* output common-mode divider
+* Two equal PMOS diodes, each in its own well with bulk on source, halve the
+* supply with no resistor. The kit's poly resistors stopped whole-macro
+* transients (timestep too small) once the comparator ran. About 5 uA at 1.2 V.
 xsvo vtop pd vdd vdd sg13_lv_pmos w=4u l=0.13u
-xrvo1 vtop vicm vss rhigh w=0.5u l=34u
-xrvo3 vicm vocm vss rhigh w=0.5u l=1u
-xrvo2 vocm vss vss rhigh w=0.5u l=37u
+xdvu vocm vocm vtop vtop sg13_lv_pmos w=10u l=4u
+xdvl vss vss vocm vocm sg13_lv_pmos w=10u l=4u
 
 * decoupling
 * The cascode and divider lines are kept small, because they must settle early in reset from 2.5 uA and the divider's 50 kohm.

@@ -28,9 +28,10 @@ xbufp dp op vdd vss cmp_inv
 xsetq q  dp qb vdd vss cmp_nor2
 xsetb qb dm q  vdd vss cmp_nor2
 
-* valid once either side has fallen; two NANDs with swapped inputs keep the loads matched
-xvalm valid om op vdd vss cmp_nand2
-xvalp valid op om vdd vss cmp_nand2
+* Raise valid only once the SR latch has taken the decision, so the DAC driver
+* never latches a q that is still moving. Clk low drops it directly, ahead of the reset.
+xvaln valid_n dm q dp qb clk vdd vss cmp_aoi22
+xvald valid valid_n vdd vss cmp_inv
 
 .ends comparator
 
@@ -50,11 +51,16 @@ xna y a vss vss sg13_lv_nmos w=0.75u l=0.13u
 xnb y b vss vss sg13_lv_nmos w=0.75u l=0.13u
 .ends cmp_nor2
 
-* two-input NAND
-.subckt cmp_nand2 y a b vdd vss
-* half of the valid driver
-xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xna y a mid vss sg13_lv_nmos w=1.5u l=0.13u
-xnb mid b vss vss sg13_lv_nmos w=1.5u l=0.13u
-.ends cmp_nand2
+* and-or-invert, (a1 and b1) or (a2 and b2), enabled by en; symmetric in the two sides
+.subckt cmp_aoi22 y a1 b1 a2 b2 en vdd vss
+xpa1 m a1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xpb1 m b1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xpa2 y a2 m vdd sg13_lv_pmos w=2u l=0.13u
+xpb2 y b2 m vdd sg13_lv_pmos w=2u l=0.13u
+xpen y en vdd vdd sg13_lv_pmos w=2u l=0.13u
+xna1 y a1 n1 vss sg13_lv_nmos w=1.5u l=0.13u
+xnb1 n1 b1 foot vss sg13_lv_nmos w=1.5u l=0.13u
+xna2 y a2 n2 vss sg13_lv_nmos w=1.5u l=0.13u
+xnb2 n2 b2 foot vss sg13_lv_nmos w=1.5u l=0.13u
+xnen foot en vss vss sg13_lv_nmos w=3u l=0.13u
+.ends cmp_aoi22

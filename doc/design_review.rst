@@ -114,8 +114,8 @@ covers the finding in this repository.
        -42 dBc, and SNDR falls to about 41.4 dB, which no corner row sees.
      - major
      - The clocks bench measures the half-period skew of the S-sampling edge
-       at every corner against a project row of 10 ps. The CLK duty cycle is
-       specified as 50 % within 0.06 %, which keeps the total alternation
-       under 25 ps and the image under -56 dBc.
+       at every corner against a project row of 15 ps. The CLK duty cycle is
+       specified as 50 % within 0.04 % (10 ps), which keeps the total
+       alternation under 25 ps and the image under -56 dBc.
      - ``clocks`` (``clock_half_skew`` row); the model does not carry the
        skew yet
