@@ -2,17 +2,24 @@
 
 PYTHON ?= python3
 CONFIG := signoff/benpnp.toml
+LONG := benches/long.toml
 CORNER ?= typical
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: run check test signoff deps lock bench cases clean
+.PHONY: run long check test signoff deps lock bench cases clean
 
 # the modulator at one corner, with its spectrum plot
 run: deps
-	signoff sim $(CONFIG) modulator --corner $(CORNER)
-	signoff sim $(CONFIG) spectrum --corner $(CORNER)
-	$(PYTHON) -m measure.plot build/signoff/benpnp.sim.spectrum/spec/spectrum/$(CORNER)/bits.txt doc/spectrum.png \
+	signoff sim $(LONG) modulator --corner $(CORNER) --samples 0
+	signoff sim $(LONG) spectrum --corner $(CORNER) --samples 0
+	$(PYTHON) -m measure.plot build/signoff/benpnp-long.sim.spectrum/spec/spectrum/$(CORNER)/bits.txt doc/spectrum.png \
 		--title "schematic, $(CORNER)"
+
+# the whole-macro benches that do not fit in CI yet, at one corner
+long: deps
+	for bench in ringdown supply modulator wakeup; do \
+		signoff sim $(LONG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
+	done
 
 # everything CI runs
 check: deps test signoff
@@ -23,9 +30,9 @@ test: deps
 signoff: deps
 	signoff run $(CONFIG)
 
-# one bench while designing: make bench BENCH=ringdown CORNER=slow
+# one bench while designing: make bench BENCH=clocks CORNER=slow
 bench: deps
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 deps:
 	@$(PYTHON) -c "import numpy, matplotlib, pytest" 2>/dev/null || \

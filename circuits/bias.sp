@@ -49,8 +49,8 @@ xmdl idelay idelay vss vss sg13_lv_nmos w=1u l=1u
 
 * output common-mode divider
 * Two equal PMOS diodes, each in its own well with bulk on source, halve the
-* supply with no resistor. The kit's poly resistors stopped whole-macro
-* transients (timestep too small) once the comparator ran. About 5 uA at 1.2 V.
+* supply. A rhigh divider would run outside its model's voltage
+* range (vmax warnings at every operating point). About 5 uA at 1.2 V.
 xsvo vtop pd vdd vdd sg13_lv_pmos w=4u l=0.13u
 xdvu vocm vocm vtop vtop sg13_lv_pmos w=10u l=4u
 xdvl vss vss vocm vocm sg13_lv_pmos w=10u l=4u

@@ -14,7 +14,29 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, simulated at tran
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (transistor level with estimated wire loads), from `signoff sim signoff/benpnp.toml BENCH --corner CORNER --samples 0` unless the run column says otherwise. Corners: typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C), fast (ff, 1.32 V, 85 C). Nothing is extracted yet.
+
+| row | limit | typical | slow | fast | run |
+|---|---|---|---|---|---|
+| differential phase margin | >= 60 deg | 78.2 | 77.8 | 78.0 | `stability` |
+| common-mode phase margin | >= 45 deg | 98.2 | 93.2 | 99.9 | `stability` |
+| resonator loss d | 0 to 0.01 | 0.0080 (partial) | not run | not run | `ringdown`, `benches/long.toml`; the run stopped at 1.91 us after 30 ring samples |
+| resonance | 9.95 to 10.05 MHz | 9.995 (partial) | not run | not run | same partial `ringdown` run |
+| supply rejection, bitstream gain, power, SNDR, wake-up | see the specification | not measured | not measured | not measured | whole-macro runs stop early (see [Open items](#open-items)) |
+| power-down current (stretch) | <= 1 uA at fast | 41.3 uA | not run | 130.7 uA | `powerdown` |
+| OTA tail Vds at full swing plus kick (project) | >= 100 mV | 249 | 133 | 368 | `ota_headroom` |
+| smallest cascode Vds (project) | >= 80 mV | 138 | 108 | 167 | `ota_headroom` |
+| bootstrapped Vgs, channel 0.3 to 0.9 V (project) | >= 972 mV | 1150 | 1036 | 1259 | `bootstrap` |
+| largest bootstrap terminal voltage (project) | <= 1320 mV | 1369 | 1436 | 1370 | `bootstrap` (not met) |
+| F, S, H order errors after PD release, either CLK half (project) | 0 | 0 | 0 | 0 | `clocks` |
+| S-path A opens before F-path A (project) | >= 100 ps | 294 | 467 | 208 | `clocks` |
+| F-path A opens before the B switches (project) | >= 100 ps | 193 | 282 | 150 | `clocks` |
+| all-open gap (project) | >= 100 ps | 1278 | 1291 | 1360 | `clocks` |
+| half-period skew of the sampling edge (project) | <= 15 ps | 14.8 | 26.9 | 6.9 | `clocks` (not met at slow) |
+| comparator decision, 1 mV input (project) | <= 4 ns | 0.70 | 1.51 | 0.48 | `comparator` |
+| valid low after the strobe falls (project) | <= 0.2 ns | 0.125 | 0.184 | 0.092 | `comparator` |
+
+Other figures from the same runs: OTA DC loop gain 53.3 dB (typical), 52.9 dB (slow), 53.4 dB (fast), and 49.6 dB at full swing plus kick at slow, against a design target of 60 dB (`stability`, `ota_headroom`). Differential unity-gain frequency 129, 141 and 117 MHz. Comparator kick-back 13.3 mV common mode and 2.0 mV differential at typical. Clock generator power 85 uW at typical (`clocks`, with its real loads).
 
 ## Set-up and use
 
@@ -22,10 +44,10 @@ On a fresh machine of this project's kind, two commands do all the set-up:
 
 | command | what it does |
 |---|---|
-| `make run` | installs the Python packages if needed, simulates the modulator at typical (`modulator` and `spectrum` benches), prints the figures and writes `doc/spectrum.png` |
+| `make run` | installs the Python packages if needed, simulates the modulator at typical (`modulator` and `spectrum` benches of `benches/long.toml`), prints the figures and writes `doc/spectrum.png`; it stops with the whole-macro failure described under [Open items](#open-items) |
 | `make check` | installs the Python packages if needed, runs the measurement tests and then `signoff run signoff/benpnp.toml` |
 
-`make bench BENCH=ringdown CORNER=slow` runs one bench at one corner while you design. `make run CORNER=fast` runs the main job at another corner.
+`make bench BENCH=clocks CORNER=slow` runs one CI bench at one corner while you design, and `make long CORNER=typical` runs the whole-macro benches. `make run CORNER=fast` runs the main job at another corner.
 
 The project needs these tools, which it does not install: the sign-off command `signoff`, ngspice 45 with the kit's OSDI models, and the IHP SG13G2 PDK under `$PDK_ROOT`. It needs Python 3 with numpy, matplotlib and pytest (`requirements.txt`), which `make` installs from PyPI.
 
@@ -52,14 +74,36 @@ Samples are taken on both CLK edges. A difference between the two CLK halves alt
 
 Each bench is a plain ngspice deck in `benches/`. The whole-macro benches include `benches/harness.sp`, which drives the supply through 0.5 ohm, the references through 10 ohm, CLK through 50 ohm with 100 ps edges, PD and RST through 1 kohm, and IBIAS from a PMOS mirror on its own bench supply. The figures of the waveform benches come from `measure/` (a post step of signoff), whose tests in `tests/` run on synthetic records in `tests/cases/`.
 
-BENCH_TABLE
+| bench | circuit | figures | in CI |
+|---|---|---|---|
+| `stability` | OTA, CMFB and bias in the buffer configuration with switch resistances and the real load, Tian probe | `dm_phase_margin_deg`, `cm_phase_margin_deg` | yes |
+| `ota_headroom` | OTA buffer with the outputs at VOCM ± 0.19 V plus a 90 mV kick | `tail_vds_min_mv`, `cascode_vds_min_mv` | yes |
+| `clocks` | clock generator alone with its real loads (bootstrapped-switch copies on the A lines), PD released in either CLK half | edge separations, `order_errors_high`, `order_errors_low`, `half_skew_ps`, `strobe_delay_ns` | yes |
+| `comparator` | comparator driven through 1 kohm and 1.4 pF at three common modes | `resolve_ns`, `valid_fall_ns`, `offset_mv`, `kickback_mv` | yes |
+| `bootstrap` | three bootstrapped switches on their 1 pF load at channel voltages 0.3, 0.6, 0.9 V | `vgs_boost_min_mv`, `vmax_terminal_mv`, `ron_ohm` | yes |
+| `powerdown` | whole macro with PD high and CLK running | `idd_ua` | yes (fast) |
+| `ringdown` | whole macro with REFP = REFN = VCM, one-sample impulse at 50 % and 10 % of full scale | `d`, `f0_mhz`, `d_small`, `f0_small_mhz` | no |
+| `supply` | same, input tone then 20 mVpp VDD tone at 10.078125 MHz, joint tone and ring fit | `rejection_db` | no |
+| `modulator` | whole macro, -6 dBFS at 10.078125 MHz, last 512 decisions, Hann, bin 129 | `gain_db`, `power_mw` | no |
+| `spectrum` | whole macro, last 2048 decisions | `sndr_db` | no |
+| `wakeup` | whole macro from PD release with the CMFB node 0.5 V high, 0.5 V low, and after 10 us of power-down | `bias_error_pct` (supply current over two CLK periods against its settled value), `ocm_error_mv` | no |
+
+The last five are in `benches/long.toml`, which `make long` and `make run` use, because whole-macro transients still stop early (see [Open items](#open-items)).
 
 ## CPU time
 
-CPU_TABLE
+CPU times are for one ngspice run on one thread of this machine, from the runs in the results table.
+
+| run | CPU time |
+|---|---|
+| `stability`, `ota_headroom`, `bootstrap` | under 10 s each |
+| `clocks`, `comparator` | about 3 min each |
+| whole macro, 590 MOSFETs | about 1.1 s a sample at best (2.5 us of `modulator`) and 2 to 3 s a sample in the `ringdown` run, against the 1.5 s planned |
+
+At 2 to 3 s a sample, the `spectrum` bench alone (2148 samples) needs 70 to 110 minutes, and the whole-macro benches with their mismatch samples about 9 CPU hours, which is over the CI time on 8 cores. CI as it stands (tests and `signoff run` on the benches marked "yes") took CI_WALL on 8 cores.
 
 ## Open items
 
-Every row that is not met and every part not built yet stands in `signoff/pending` with its reason. In short: OPEN_SUMMARY
+Every row that is not met and every part not built yet stands in `signoff/pending` with its reason. In short: whole-macro transients stop with "timestep too small" within a few comparator strobes of reset, for a reason not yet found, so no whole-macro row is measured yet. The bootstrap's gate-discharge device sees up to 1.44 V, and the clock generator's half-period skew is 27 ps at slow. The OTA's DC gain is 53 dB against the 60 dB design target. The real-number model, the wake-up sequencer, the layout and three of the four planted faults are not built yet. The fault that is built (`tests/faults/cl_empty_phase.patch`, the switch that empties Cl driven by the wrong phase) is planted only in `benches/long.toml`.
 
 Design failures met so far are in `doc/failures.rst`, and the design review of the plan is in `doc/design_review.rst`.
