@@ -13,8 +13,9 @@ strobe rises or falls. It happens with gear (second and first order) or
 trapezoidal integration, KLU or the default solver, reltol 1e-3 or 1e-4, a
 0.5 ns or a 5 ns step limit, and 1 nF of supply decoupling at the pin. Holding
 the comparator's clock low removes it. Fixing the comparator's inputs with
-sources, giving it its own supply, disconnecting the DAC driver, or adding
-100 ohm in the strobe line does not. The comparator alone, the clock
+sources, giving it its own supply, disconnecting the DAC driver, adding
+100 ohm or 2 kohm in the strobe line, or feeding VDD through 1 mohm
+instead of 0.5 ohm does not. The comparator alone, the clock
 generator with the comparator as its load, and both with the bootstrapped
 switches as load all run clean. Replacing both the MIM capacitors and the
 rhigh VOCM divider with ideal elements in a diagnostic copy let one 1.3 us

@@ -100,7 +100,7 @@ CPU times are for one ngspice run on one thread of this machine, from the runs i
 | `clocks`, `comparator` | about 3 min each |
 | whole macro, 590 MOSFETs | about 1.1 s a sample at best (2.5 us of `modulator`) and 2 to 3 s a sample in the `ringdown` run, against the 1.5 s planned |
 
-At 2 to 3 s a sample, the `spectrum` bench alone (2148 samples) needs 70 to 110 minutes, and the whole-macro benches with their mismatch samples about 9 CPU hours, which is over the CI time on 8 cores. CI as it stands (tests and `signoff run` on the benches marked "yes") took CI_WALL on 8 cores.
+At 2 to 3 s a sample, the `spectrum` bench alone (2148 samples) needs 70 to 110 minutes, and the whole-macro benches with their mismatch samples about 9 CPU hours, which is over the CI time on 8 cores. CI as it stands (tests and `signoff run` on the benches marked "yes") took 3 min 22 s of wall time (20 min of CPU) on 8 cores, run as `bash .ci/run` on a clean clone with an empty HOME.
 
 ## Open items
 
