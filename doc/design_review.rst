@@ -5,7 +5,10 @@ The plan was reviewed before design work by reviewers who had no part in it,
 working from the specification and the plan alone. Each finding below was
 worked through by hand and the plan was changed; no limit was eased. A second
 reading of the plan added R12. The last column names the bench or test that
-covers the finding in this repository.
+covers the finding in this repository. The whole-macro benches (``ringdown``,
+``supply``, ``modulator``, ``spectrum``, ``wakeup``) are in
+``benches/long.toml`` and not yet in CI, because whole-macro transients still
+stop early (see the design failures).
 
 .. list-table::
    :header-rows: 1

@@ -73,13 +73,13 @@ def sample_at(time, values, instants):
     return np.interp(instants, time, values)
 
 
-def sample_instants(time, clock, vdd, lead=1e-9, start=0.0):
-    """Instants lead before every clock edge after start; one per sample."""
+def sample_instants(time, clock, vdd, advance=1e-9, start=0.0):
+    """Instants advance before every clock edge after start; one per sample."""
     edges = clock_edges(time, clock, vdd / 2)
-    edges = edges[edges - lead >= max(start, time[0])]
+    edges = edges[edges - advance >= max(start, time[0])]
     if len(edges) > 2:
         periods = np.diff(edges)
         if periods.max() > 1.5 * np.median(periods):
             raise WaveformError("clock edges missing inside the record (gap of "
                                 f"{periods.max() * 1e9:.2f} ns)")
-    return edges - lead
+    return edges - advance

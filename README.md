@@ -20,10 +20,10 @@ All figures below come from the schematic (transistor level with estimated wire 
 |---|---|---|---|---|---|
 | differential phase margin | >= 60 deg | 78.2 | 77.8 | 78.0 | `stability` |
 | common-mode phase margin | >= 45 deg | 98.2 | 93.2 | 99.9 | `stability` |
-| resonator loss d | 0 to 0.01 | 0.0080 (partial) | not run | not run | `ringdown`, `benches/long.toml`; the run stopped at 1.91 us after 30 ring samples |
+| resonator loss d | 0 to 0.01 | 0.0080 (partial) | not run | not run | `ringdown` of `benches/long.toml`; the run stopped at 1.91 us after 30 ring samples, fitted with `measure.ringdown` |
 | resonance | 9.95 to 10.05 MHz | 9.995 (partial) | not run | not run | same partial `ringdown` run |
 | supply rejection, bitstream gain, power, SNDR, wake-up | see the specification | not measured | not measured | not measured | whole-macro runs stop early (see [Open items](#open-items)) |
-| power-down current (stretch) | <= 1 uA at fast | 41.3 uA | not run | 130.7 uA | `powerdown` |
+| power-down current (stretch) | <= 1 uA at fast | 41.3 uA | operating point failed | 130.7 uA | `powerdown` (the row is judged at fast only) |
 | OTA tail Vds at full swing plus kick (project) | >= 100 mV | 249 | 133 | 368 | `ota_headroom` |
 | smallest cascode Vds (project) | >= 80 mV | 138 | 108 | 167 | `ota_headroom` |
 | bootstrapped Vgs, channel 0.3 to 0.9 V (project) | >= 972 mV | 1150 | 1036 | 1259 | `bootstrap` |
