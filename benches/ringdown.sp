@@ -21,13 +21,13 @@ save v(clk) v(inp) v(inn) v(outp) v(outn)
 * 50 % of full scale
 alterparam impulse = 0.25
 reset
-tran 0.5n 3.2u
+tran 0.5n 3.2u 0 0.1n
 wrdata ringdown_large.txt v(clk) v(inp) v(inn) v(outp) v(outn)
 
 * 10 % of full scale
 alterparam impulse = 0.05
 reset
-tran 0.5n 3.2u
+tran 0.5n 3.2u 0 0.1n
 wrdata ringdown_small.txt v(clk) v(inp) v(inn) v(outp) v(outn)
 .endc
 .end

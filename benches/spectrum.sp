@@ -17,7 +17,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(inp) v(inn) v(q) v(refp) v(refn)
-tran 0.5n 53.73u
+tran 0.5n 53.73u 0 0.1n
 
 wrdata modulator.txt v(clk) v(inp) v(inn) v(q) v(refp) v(refn)
 .endc

@@ -23,13 +23,13 @@ save v(clk) v(pd) v(outp) v(outn) i(vsupply) v(xdut.vbn) v(xdut.vbp) v(xdut.vbcn
 * sense node 0.5 V high
 alterparam cmfb_error = 0.5
 reset
-tran 0.5n 2.7u
+tran 0.5n 2.7u 0 0.1n
 wrdata wakeup_high.txt v(clk) v(pd) v(outp) v(outn) i(vsupply) v(xdut.vbn) v(xdut.vbp) v(xdut.vbcn) v(xdut.vbcp) v(xdut.vbcm) v(xdut.vocm) v(xdut.idelay)
 
 * sense node 0.5 V low
 alterparam cmfb_error = -0.5
 reset
-tran 0.5n 2.7u
+tran 0.5n 2.7u 0 0.1n
 wrdata wakeup_low.txt v(clk) v(pd) v(outp) v(outn) i(vsupply) v(xdut.vbn) v(xdut.vbp) v(xdut.vbcn) v(xdut.vbcp) v(xdut.vbcm) v(xdut.vocm) v(xdut.idelay)
 
 * 10 us of power-down
@@ -37,7 +37,7 @@ alterparam cmfb_error = 0
 alterparam t_pd = 10.01u
 alterparam t_rst = 10.8003u
 reset
-tran 0.5n 12.6u
+tran 0.5n 12.6u 0 0.1n
 wrdata wakeup_long.txt v(clk) v(pd) v(outp) v(outn) i(vsupply) v(xdut.vbn) v(xdut.vbp) v(xdut.vbcn) v(xdut.vbcp) v(xdut.vbcm) v(xdut.vocm) v(xdut.idelay)
 .endc
 .end

@@ -69,4 +69,20 @@ cw_s2b s2b vss 10f
 cw_dp2b dp2b vss 10f
 cw_dn2b dn2b vss 10f
 cw_z2b z2b vss 10f
+
+* estimated wiring, 1 fF a node
+cw_c1 c1 vss 1f
+cw_c1b c1b vss 1f
+cw_c2 c2 vss 1f
+cw_c2b c2b vss 1f
+cw_idelay idelay vss 1f
+cw_rstb rstb vss 1f
+cw_vbcm vbcm vss 1f
+cw_vbcn vbcn vss 1f
+cw_vbcp vbcp vss 1f
+cw_vbn vbn vss 1f
+cw_vbp vbp vss 1f
+cw_vgn vgn vss 1f
+cw_vgp vgp vss 1f
+cw_vocm vocm vss 1f
 .ends benpnp

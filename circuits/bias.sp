@@ -72,4 +72,12 @@ xcldl idelay pd vss vss sg13_lv_nmos w=1u l=0.13u
 xclp vbp pdb vdd vdd sg13_lv_pmos w=2u l=0.13u
 xclcp vbcp pdb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
+* estimated wiring, 1 fF a node
+cw_nmid nmid vss 1f
+cw_pcm pcm vss 1f
+cw_pdb pdb vss 1f
+cw_pdl pdl vss 1f
+cw_pref pref vss 1f
+cw_rmid rmid vss 1f
+cw_vtop vtop vss 1f
 .ends bias

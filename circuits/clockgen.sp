@@ -90,6 +90,49 @@ xsn   strobe_n trip open_stb rst_nb vdd vss cg_nand3
 xsdp  strobe strobe_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xsdn  strobe strobe_n vss vss sg13_lv_nmos w=2u l=0.13u
 
+* estimated wiring, 1 fF a node
+cw_c1n c1n vss 1f
+cw_c2n c2n vss 1f
+cw_ce ce vss 1f
+cw_ce1 ce1 vss 1f
+cw_ceb ceb vss 1f
+cw_ceb1 ceb1 vss 1f
+cw_clkg clkg vss 1f
+cw_clkn clkn vss 1f
+cw_held held vss 1f
+cw_k1 k1 vss 1f
+cw_k2 k2 vss 1f
+cw_k3 k3 vss 1f
+cw_k4 k4 vss 1f
+cw_k5 k5 vss 1f
+cw_k6 k6 vss 1f
+cw_k7 k7 vss 1f
+cw_line00 line00 vss 1f
+cw_line01 line01 vss 1f
+cw_line10 line10 vss 1f
+cw_open_a1b open_a1b vss 1f
+cw_open_fb open_fb vss 1f
+cw_open_sb open_sb vss 1f
+cw_open_stb open_stb vss 1f
+cw_p0 p0 vss 1f
+cw_p1b p1b vss 1f
+cw_p2 p2 vss 1f
+cw_p3b p3b vss 1f
+cw_p4 p4 vss 1f
+cw_p5b p5b vss 1f
+cw_p6 p6 vss 1f
+cw_ra ra vss 1f
+cw_rab rab vss 1f
+cw_ramp ramp vss 1f
+cw_rb rb vss 1f
+cw_rbb rbb vss 1f
+cw_rst_nb rst_nb vss 1f
+cw_rst_x rst_x vss 1f
+cw_run run vss 1f
+cw_starve starve vss 1f
+cw_strobe_n strobe_n vss 1f
+cw_trip trip vss 1f
+cw_window_n window_n vss 1f
 .ends clockgen
 
 * F path: ak1 opens ahead of fk and closes ahead of it
@@ -103,6 +146,10 @@ xbp  fb f vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
 xbn  fb f vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 xa   a1n line open_a1b vdd vss cg_nand2_x4
 xa1  a1 a1n vdd vss cg_drive_a
+
+* estimated wiring, 1 fF a node
+cw_a1n a1n vss 1f
+cw_fn fn vss 1f
 .ends cg_fpath
 
 * S path: ak0 opens first and closes ahead of sk
@@ -115,6 +162,10 @@ xbp  sb s vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xbn  sb s vss vss sg13_lv_nmos w=3u l=0.13u
 xa   a0n line open_a0b vdd vss cg_nand2_x4
 xa0  a0 a0n vdd vss cg_drive_a
+
+* estimated wiring, 1 fF a node
+cw_a0n a0n vss 1f
+cw_sn sn vss 1f
 .ends cg_spath
 
 * ak driver: 100 fF, and the bootstrap gates dump about 2 mA into it at the falling edge
@@ -139,6 +190,12 @@ xlk xl yl vdd vss cg_keep
 xmh qb yh ckb ck vdd vss cg_tg_x2
 xml qb yl ck ckb vdd vss cg_tg_x2
 xq  q qb vdd vss cg_inv_x4
+
+* estimated wiring, 1 fF a node
+cw_xh xh vss 1f
+cw_xl xl vss 1f
+cw_yh yh vss 1f
+cw_yl yl vss 1f
 .ends cg_dflop
 
 * drives the four window gates
@@ -186,6 +243,9 @@ xpa y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xpb y b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xna y a mid vss sg13_lv_nmos w=0.6u l=0.13u
 xnb mid b vss vss sg13_lv_nmos w=0.6u l=0.13u
+
+* estimated wiring, 1 fF a node
+cw_mid mid vss 1f
 .ends cg_nand2
 
 .subckt cg_nand2_x2 y a b vdd vss
@@ -193,6 +253,9 @@ xpa y a vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xpb y b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xna y a mid vss sg13_lv_nmos w=1.2u l=0.13u
 xnb mid b vss vss sg13_lv_nmos w=1.2u l=0.13u
+
+* estimated wiring, 1 fF a node
+cw_mid mid vss 1f
 .ends cg_nand2_x2
 
 * drives nine path gates, the CMFB phases, the ramp precharge and the strobe
@@ -201,6 +264,9 @@ xpa y a vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 xpb y b vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 xna y a mid vss sg13_lv_nmos w=2.4u l=0.13u
 xnb mid b vss vss sg13_lv_nmos w=2.4u l=0.13u
+
+* estimated wiring, 1 fF a node
+cw_mid mid vss 1f
 .ends cg_nand2_x4
 
 .subckt cg_nand3 y a b c vdd vss
@@ -210,6 +276,10 @@ xpc y c vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xna y a m1 vss sg13_lv_nmos w=1.8u l=0.13u
 xnb m1 b m2 vss sg13_lv_nmos w=1.8u l=0.13u
 xnc m2 c vss vss sg13_lv_nmos w=1.8u l=0.13u
+
+* estimated wiring, 1 fF a node
+cw_m1 m1 vss 1f
+cw_m2 m2 vss 1f
 .ends cg_nand3
 
 .subckt cg_nor2 y a b vdd vss
@@ -217,6 +287,9 @@ xpa mid a vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xpb y b mid vdd sg13_lv_pmos w=1.2u l=0.13u
 xna y a vss vss sg13_lv_nmos w=0.3u l=0.13u
 xnb y b vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* estimated wiring, 1 fF a node
+cw_mid mid vss 1f
 .ends cg_nor2
 
 * line decoder, drives four path gates
@@ -225,4 +298,7 @@ xpa mid a vdd vdd sg13_lv_pmos w=3u l=0.13u
 xpb y b mid vdd sg13_lv_pmos w=3u l=0.13u
 xna y a vss vss sg13_lv_nmos w=0.8u l=0.13u
 xnb y b vss vss sg13_lv_nmos w=0.8u l=0.13u
+
+* estimated wiring, 1 fF a node
+cw_mid mid vss 1f
 .ends cg_nor2_x2

@@ -33,6 +33,15 @@ xsetb qb dm q  vdd vss cmp_nor2
 xvaln valid_n dm q dp qb clk vdd vss cmp_aoi22
 xvald valid valid_n vdd vss cmp_inv
 
+* estimated wiring, 1 fF a node
+cw_dm dm vss 1f
+cw_dp dp vss 1f
+cw_om om vss 1f
+cw_op op vss 1f
+cw_tail tail vss 1f
+cw_valid_n valid_n vss 1f
+cw_xm xm vss 1f
+cw_xp xp vss 1f
 .ends comparator
 
 * inverter
@@ -49,6 +58,9 @@ xpa mid a vdd vdd sg13_lv_pmos w=3u l=0.13u
 xpb y b mid vdd sg13_lv_pmos w=3u l=0.13u
 xna y a vss vss sg13_lv_nmos w=0.75u l=0.13u
 xnb y b vss vss sg13_lv_nmos w=0.75u l=0.13u
+
+* estimated wiring, 1 fF a node
+cw_mid mid vss 1f
 .ends cmp_nor2
 
 * and-or-invert, (a1 and b1) or (a2 and b2), enabled by en; symmetric in the two sides
@@ -63,4 +75,10 @@ xnb1 n1 b1 foot vss sg13_lv_nmos w=1.5u l=0.13u
 xna2 y a2 n2 vss sg13_lv_nmos w=1.5u l=0.13u
 xnb2 n2 b2 foot vss sg13_lv_nmos w=1.5u l=0.13u
 xnen foot en vss vss sg13_lv_nmos w=3u l=0.13u
+
+* estimated wiring, 1 fF a node
+cw_foot foot vss 1f
+cw_m m vss 1f
+cw_n1 n1 vss 1f
+cw_n2 n2 vss 1f
 .ends cmp_aoi22

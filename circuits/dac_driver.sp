@@ -38,6 +38,15 @@ xdn2 dn z dnm vdd sg13_lv_pmos w=1.5u l=0.13u
 xdn3 dn setn vss vss sg13_lv_nmos w=1u l=0.13u
 xdnbn dnb dn vss vss sg13_lv_nmos w=1u l=0.13u
 xdnbp dnb dn vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* estimated wiring, 1 fF a node
+cw_dnm dnm vss 1f
+cw_dpm dpm vss 1f
+cw_foot foot vss 1f
+cw_join join vss 1f
+cw_setn setn vss 1f
+cw_setp setp vss 1f
+cw_zmid zmid vss 1f
 .ends dac_driver_path
 
 .subckt dac_driver q qb valid
@@ -56,4 +65,8 @@ xv2p late validb vdd vdd sg13_lv_pmos w=2u l=0.13u
 x0 q qb late s0 dp0 dp0b dn0 dn0b z0 z0b vdd vss dac_driver_path
 x1 q qb late s1 dp1 dp1b dn1 dn1b z1 z1b vdd vss dac_driver_path
 x2 q qb late s2 dp2 dp2b dn2 dn2b z2 z2b vdd vss dac_driver_path
+
+* estimated wiring, 1 fF a node
+cw_late late vss 1f
+cw_validb validb vss 1f
 .ends dac_driver

@@ -33,4 +33,10 @@ xmn2 sinkn cmfb vss vss sg13_lv_nmos w=24u l=1u ng=12
 * cmfb is a floating capacitor node, so pull it low here as well as in the CMFB preset
 xmpd cmfb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 
+* estimated wiring, 1 fF a node
+cw_foldn foldn vss 1f
+cw_foldp foldp vss 1f
+cw_sinkn sinkn vss 1f
+cw_sinkp sinkp vss 1f
+cw_tail tail vss 1f
 .ends ota

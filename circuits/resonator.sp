@@ -44,6 +44,10 @@ xm9 ctrl gate bottom vss sg13_lv_nmos w=1u l=0.13u
 * threshold below VDD, so its drain-source voltage peaks near the channel
 * voltage plus Vth at turn-off. The width keeps that peak short.
 xm7 gate vdd on vss sg13_lv_nmos w=8u l=0.13u
+
+* estimated wiring, 1 fF a node
+cw_ctrl ctrl vss 1f
+cw_top top vss 1f
 .ends resonator_switch
 
 * one side of one path

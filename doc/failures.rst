@@ -7,24 +7,34 @@ run that showed it.
 Whole-macro transients stop at a comparator strobe
 --------------------------------------------------
 
-Every whole-macro transient stops with "timestep too small, trouble with node
-vdd" within a few samples after reset is released, at the moment a comparator
-strobe rises or falls. It happens with gear (second and first order) or
-trapezoidal integration, KLU or the default solver, reltol 1e-3 or 1e-4, a
-0.5 ns or a 5 ns step limit, and 1 nF of supply decoupling at the pin. Holding
-the comparator's clock low removes it. Fixing the comparator's inputs with
-sources, giving it its own supply, disconnecting the DAC driver, adding
-100 ohm or 2 kohm in the strobe line, or feeding VDD through 1 mohm
-instead of 0.5 ohm does not. The comparator alone, the clock
-generator with the comparator as its load, and both with the bootstrapped
-switches as load all run clean. Replacing both the MIM capacitors and the
-rhigh VOCM divider with ideal elements in a diagnostic copy let one 1.3 us
-run pass, but with the divider replaced by PMOS diodes (now in the bias
-block) the ringdown at typical still stopped at 1.91 us. The cause is not
-found. The whole-macro benches are therefore kept outside CI
-(``benches/long.toml``). Shown by the ``modulator`` deck shortened to 2.5 us
-in diagnostic variants of the top level at typical, and by the ``ringdown``
-bench at typical.
+Every whole-macro transient stopped with "timestep too small, trouble with
+node vdd" within a few samples after reset, nearly always at the step that
+carries a comparator strobe edge into the StrongARM latch. It happened with
+gear (first and second order) or trapezoidal integration, KLU or the default
+solver, reltol 1e-3 or 1e-4, itl4 = 50, rshunt = 1e11, a separate
+comparator supply and 1 nF of decoupling at the pin. Holding the comparator's
+clock low removed it, and the comparator alone ran clean because its own
+bench steps at 50 ps.
+
+With ``set ngdebug`` ngspice reports "non-convergence, node vdd is nan". The
+solution vector becomes NaN in one Newton iteration, and every retry at a
+smaller step starts from that vector, so the step shrinks to 6e-22 s and the
+run aborts. The node name is only the first node in the matrix. The PSP model
+as compiled for OSDI has no voltage limiting (it exports no limiting
+function), so a Newton update across the latch's regeneration, or across a
+cascade of clock-generator gates, can run far enough to overflow. A scan of
+all 637 devices at the last accepted voltages and at extrapolations of up to
+1000 times the last step found no NaN, which points to the iterate and not to
+the model at a sane bias.
+
+The fix is a 0.1 ns step limit in every whole-macro deck. With it the
+modulator deck ran 4 us at typical without a stop, where the 0.5 ns limit
+stopped at 0.94 us. A 0.2 ns limit inside the strobe window alone still
+stopped at 1.21 us. Every internal node of every block also got its 1 fF
+wiring estimate, which moved the stop but did not remove it. The limit costs
+about 2.4 times the CPU time of the 0.5 ns limit. Shown by the ``modulator``
+deck shortened to 1 to 4 us at typical, in diagnostic copies of the
+top level.
 
 Whole macro too slow with the first clock generator
 ---------------------------------------------------
