@@ -6,13 +6,18 @@ LONG := benches/long.toml
 CORNER ?= typical
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: run long check test signoff deps lock bench cases clean
+.PHONY: run spectrum long check test signoff deps lock bench cases clean
 
-# the modulator at one corner, with its spectrum plot
+# the modulator at one corner, with the spectrum of its 512 decisions
 run: deps
-	signoff sim $(LONG) modulator --corner $(CORNER) --samples 0
-	signoff sim $(LONG) spectrum --corner $(CORNER) --samples 0
-	$(PYTHON) -m measure.plot build/signoff/benpnp-long.sim.spectrum/spec/spectrum/$(CORNER)/bits.txt doc/spectrum.png \
+	signoff sim $(LONG) modulator --corner $(CORNER) --samples 0 --out build/run
+	$(PYTHON) -m measure.plot build/run/spec/modulator/$(CORNER)/bits.txt doc/spectrum.png \
+		--title "schematic, $(CORNER), 512 decisions"
+
+# the 2048-decision SNDR record, several hours at 0.1 ns steps
+spectrum: deps
+	signoff sim $(LONG) spectrum --corner $(CORNER) --samples 0 --out build/spectrum
+	$(PYTHON) -m measure.plot build/spectrum/spec/spectrum/$(CORNER)/bits.txt doc/spectrum.png \
 		--title "schematic, $(CORNER)"
 
 # the whole-macro benches that do not fit in CI yet, at one corner

@@ -63,8 +63,8 @@ xcd2 a bd cap_cmim w=8.1u l=8.1u
 xcd3 a bd cap_cmim w=8.1u l=8.1u
 xcd4 a bd cap_cmim w=8.1u l=8.1u
 xcd5 a bd cap_cmim w=8.1u l=8.1u
-* loss capacitor, 10 fF sets d together with Cpa
-xcl a l cap_cmim w=2.55u l=2.55u
+* loss capacitor, 8 fF: with Cpa near 4.2 fF and 1/Adc near 0.002 it puts d near 0.006
+xcl a l cap_cmim w=2.26u l=2.26u
 
 * estimate: top-plate and TopMetal1 wiring on node A
 ca a vss 3f

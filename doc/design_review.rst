@@ -7,8 +7,8 @@ worked through by hand and the plan was changed; no limit was eased. A second
 reading of the plan added R12. The last column names the bench or test that
 covers the finding in this repository. The whole-macro benches (``ringdown``,
 ``supply``, ``modulator``, ``spectrum``, ``wakeup``) are in
-``benches/long.toml`` and not yet in CI, because whole-macro transients still
-stop early (see the design failures).
+``benches/long.toml`` and not yet in CI, because at about 10 s of CPU a
+sample they do not fit in the CI time.
 
 .. list-table::
    :header-rows: 1

@@ -36,6 +36,19 @@ about 2.4 times the CPU time of the 0.5 ns limit. Shown by the ``modulator``
 deck shortened to 1 to 4 us at typical, in diagnostic copies of the
 top level.
 
+Whole-macro operating point fails at slow
+-----------------------------------------
+
+At the slow corner (ss, 1.08 V, -20 C) the whole macro's operating point
+does not converge, and ngspice's transient fallback fails too, so the
+``ringdown`` bench gives no figure there. The macro starts in power-down,
+where the bootstrap capacitors, the CMFB sense capacitors and the dynamic
+DAC select nodes have no DC path, and the PSP model has no limiting for the
+Newton iterations. A start from zero with ``uic`` (a supply ramp through the
+0.5 ohm source into the 1 nF pin capacitor) is being tried in a diagnostic
+copy of the deck. Shown by the ``ringdown`` bench of ``benches/long.toml`` at
+slow, with Cl at 10 fF and at 8 fF.
+
 Whole macro too slow with the first clock generator
 ---------------------------------------------------
 

@@ -98,6 +98,7 @@ def modulator(folder):
     bits, u, _ = _bitstream(folder)
     if len(bits) < GAIN_SAMPLES:
         raise WaveformError(f"{len(bits)} samples, need {GAIN_SAMPLES}")
+    np.savetxt(os.path.join(folder, "bits.txt"), bits[-GAIN_SAMPLES:], fmt="%d")
     output = single_bin(bits[-GAIN_SAMPLES:], GAIN_BIN)
     drive = single_bin(u[-GAIN_SAMPLES:], GAIN_BIN)
     print(f"input_dbfs = {20 * np.log10(abs(drive)):.4g}")

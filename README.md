@@ -14,15 +14,15 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, simulated at tran
 
 ## Results
 
-All figures below come from the schematic (transistor level with estimated wire loads), from `signoff sim signoff/benpnp.toml BENCH --corner CORNER --samples 0` unless the run column says otherwise. Corners: typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C), fast (ff, 1.32 V, 85 C). Nothing is extracted yet.
+All figures below come from the schematic (transistor level with estimated wire loads), from `signoff sim signoff/benpnp.toml BENCH --corner CORNER --samples 0` unless the run column says otherwise. The whole-macro rows come from `signoff sim benches/long.toml BENCH --corner CORNER --samples 0`, which CI does not run yet. Corners: typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C), fast (ff, 1.32 V, 85 C). Nothing is extracted yet.
 
 | row | limit | typical | slow | fast | run |
 |---|---|---|---|---|---|
 | differential phase margin | >= 60 deg | 78.2 | 77.8 | 78.0 | `stability` |
 | common-mode phase margin | >= 45 deg | 98.2 | 93.2 | 99.9 | `stability` |
-| resonator loss d | 0 to 0.01 | 0.0080 (partial) | not run | not run | `ringdown` of `benches/long.toml`; the run stopped at 1.91 us after 30 ring samples, fitted with `measure.ringdown` |
-| resonance | 9.95 to 10.05 MHz | 9.995 (partial) | not run | not run | same partial `ringdown` run |
-| supply rejection, bitstream gain, power, SNDR, wake-up | see the specification | not measured | not measured | not measured | whole-macro runs stop early (see [Open items](#open-items)) |
+| resonator loss d | 0 to 0.01 | 0.0059 | operating point failed | 0.0067 | `ringdown` of `benches/long.toml` (Cl = 8 fF) |
+| resonance | 9.95 to 10.05 MHz | 9.995 | operating point failed | 9.996 | same `ringdown` runs |
+| supply rejection, bitstream gain, power, SNDR, wake-up | see the specification | not measured | not measured | not measured | whole-macro runs of 10 s CPU a sample (see [Open items](#open-items)) |
 | power-down current (stretch) | <= 1 uA at fast | 41.3 uA | operating point failed | 130.7 uA | `powerdown` (the row is judged at fast only) |
 | OTA tail Vds at full swing plus kick (project) | >= 100 mV | 249 | 133 | 368 | `ota_headroom` |
 | smallest cascode Vds (project) | >= 80 mV | 138 | 108 | 167 | `ota_headroom` |
@@ -38,16 +38,20 @@ All figures below come from the schematic (transistor level with estimated wire 
 
 Other figures from the same runs: OTA DC loop gain 53.3 dB (typical), 52.9 dB (slow), 53.4 dB (fast), and 49.6 dB at full swing plus kick at slow, against a design target of 60 dB (`stability`, `ota_headroom`). Differential unity-gain frequency 129, 141 and 117 MHz. Comparator kick-back 13.3 mV common mode and 2.0 mV differential at typical. Clock generator power 85 uW at typical (`clocks`, with its real loads).
 
+## Loss capacitor
+
+The resonator's loss is d = 1/Adc + (Cl - Cpa)/C, with C = Cs + Cd + Cl on node A (about 1.01 pF) and Cpa the parasitic on node A that follows the output. The first `ringdown` runs with Cl = 10.2 fF gave d = 0.0080 at typical (0.0080 at the small impulse) and 0.0088 at fast, with the resonance at 9.995 and 9.996 MHz. With the buffer's DC gain of 53.3 dB (1/Adc = 0.0022) this puts Cpa at 4.3 fF at typical, 0.42 % of C. Cl was then cut to 8.0 fF (2.26 um square) to bring d near the middle of its window, and the `ringdown` runs with it gave d = 0.0059 at typical and 0.0067 at fast. The change of d with Cl, 0.0021 for 2.1 fF, agrees with 1/C and confirms the estimate of Cpa. All of these are schematic runs of the `ringdown` bench in `benches/long.toml`, with its 0.1 ns step limit. The slow corner has no figure yet, because the whole macro's operating point fails there.
+
 ## Set-up and use
 
 On a fresh machine of this project's kind, two commands do all the set-up:
 
 | command | what it does |
 |---|---|
-| `make run` | installs the Python packages if needed, simulates the modulator at typical (`modulator` and `spectrum` benches of `benches/long.toml`), prints the figures and writes `doc/spectrum.png`; it stops with the whole-macro failure described under [Open items](#open-items) |
+| `make run` | installs the Python packages if needed, simulates the modulator at typical (`modulator` bench of `benches/long.toml`, about 1.7 hours), prints its figures and writes the spectrum of its last 512 decisions to `doc/spectrum.png` |
 | `make check` | installs the Python packages if needed, runs the measurement tests and then `signoff run signoff/benpnp.toml` |
 
-`make bench BENCH=clocks CORNER=slow` runs one CI bench at one corner while you design, and `make long CORNER=typical` runs the whole-macro benches. `make run CORNER=fast` runs the main job at another corner.
+`make bench BENCH=clocks CORNER=slow` runs one CI bench at one corner while you design, `make long CORNER=typical` runs the whole-macro benches, and `make spectrum` runs the 2048-decision SNDR record (about 6 hours). `make run CORNER=fast` runs the main job at another corner.
 
 The project needs these tools, which it does not install: the sign-off command `signoff`, ngspice 45 with the kit's OSDI models, and the IHP SG13G2 PDK under `$PDK_ROOT`. It needs Python 3 with numpy, matplotlib and pytest (`requirements.txt`), which `make` installs from PyPI.
 
@@ -88,7 +92,7 @@ Each bench is a plain ngspice deck in `benches/`. The whole-macro benches includ
 | `spectrum` | whole macro, last 2048 decisions | `sndr_db` | no |
 | `wakeup` | whole macro from PD release with the CMFB node 0.5 V high, 0.5 V low, and after 10 us of power-down | `bias_error_pct` (supply current over two CLK periods against its settled value), `ocm_error_mv` | no |
 
-The last five are in `benches/long.toml`, which `make long` and `make run` use, because whole-macro transients still stop early (see [Open items](#open-items)).
+The last five are in `benches/long.toml`, which `make long`, `make run` and `make spectrum` use, because at about 10 s of CPU a sample they do not fit in CI yet (see [CPU time](#cpu-time)). Every whole-macro deck limits the time step to 0.1 ns. With a longer limit the transient stops with a NaN in the Newton iteration at a comparator strobe or a clock edge (see the design failures).
 
 ## CPU time
 
@@ -98,12 +102,12 @@ CPU times are for one ngspice run on one thread of this machine, from the runs i
 |---|---|
 | `stability`, `ota_headroom`, `bootstrap` | under 10 s each |
 | `clocks`, `comparator` | about 3 min each |
-| whole macro, 590 MOSFETs | about 1.1 s a sample at best (2.5 us of `modulator`) and 2 to 3 s a sample in the `ringdown` run, against the 1.5 s planned |
+| whole macro, 635 MOSFETs, 0.1 ns step limit | about 10 s a sample at typical (a 3.2 us `ringdown` run, 128 samples, in about 21 min) |
 
-At 2 to 3 s a sample, the `spectrum` bench alone (2148 samples) needs 70 to 110 minutes, and the whole-macro benches with their mismatch samples about 9 CPU hours, which is over the CI time on 8 cores. CI as it stands (tests and `signoff run` on the benches marked "yes") took 3 min 22 s of wall time (20 min of CPU) on 8 cores, run as `bash .ci/run` on a clean clone with an empty HOME.
+The 0.1 ns step limit costs about 2.4 times the CPU time of a 0.5 ns limit, under which the runs stop (see the design failures). At 10 s a sample the `modulator` bench (613 samples) needs about 1.7 hours, the `spectrum` bench (2148 samples) about 6 hours and the `ringdown` bench about 45 minutes a corner, so the whole-macro benches with their corners, mismatch samples and fault runs need about 40 CPU hours, far over the CI time on 8 cores. CI as it stands (tests and `signoff run` on the benches marked "yes") took 3 min 22 s of wall time (20 min of CPU) on 8 cores, run as `bash .ci/run` on a clean clone with an empty HOME.
 
 ## Open items
 
-Every row that is not met and every part not built yet stands in `signoff/pending` with its reason. In short: whole-macro transients stop with "timestep too small" within a few comparator strobes of reset, for a reason not yet found, so no whole-macro row is measured yet. The bootstrap's gate-discharge device sees up to 1.44 V, and the clock generator's half-period skew is 27 ps at slow. The OTA's DC gain is 53 dB against the 60 dB design target. The real-number model, the wake-up sequencer, the layout and three of the four planted faults are not built yet. The fault that is built (`tests/faults/cl_empty_phase.patch`, the switch that empties Cl driven by the wrong phase) is planted only in `benches/long.toml`.
+Every row that is not met and every part not built yet stands in `signoff/pending` with its reason. In short: the whole-macro benches run, but at about 10 s of CPU a sample they stay outside CI, and the whole macro's operating point fails at the slow corner. The ring-down rows are met at typical and fast. The bitstream gain, power, SNDR, supply rejection and wake-up rows have no complete run yet. The bootstrap's gate-discharge device sees up to 1.44 V, and the clock generator's half-period skew is 27 ps at slow. The OTA's DC gain is 53 dB against the 60 dB design target. The real-number model, the wake-up sequencer, the layout and three of the four planted faults are not built yet. The fault that is built (`tests/faults/cl_empty_phase.patch`, the switch that empties Cl driven by the wrong phase) is planted only in `benches/long.toml` and has not been run.
 
 Design failures met so far are in `doc/failures.rst`, and the design review of the plan is in `doc/design_review.rst`.
