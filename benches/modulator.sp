@@ -17,7 +17,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(inp) v(inn) v(q) v(refp) v(refn) v(vdd_source) v(refp_source) v(refn_source) v(vcm_source) i(vsupply) i(vrefp) i(vrefn) i(vvcm)
-tran 0.5n 15.33u 0 0.1n
+* Start from zero, a supply ramp through the pin resistance, because the
+* operating point of the powered-down macro does not converge at slow.
+tran 0.5n 15.33u 0 0.1n uic
 
 * power while converting, from 2.525 us (64 samples after reset) to the end
 let power_vdd = -v(vdd_source) * i(vsupply)

@@ -17,7 +17,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(inp) v(inn) v(q) v(refp) v(refn)
-tran 0.5n 53.73u 0 0.1n
+* Start from zero, a supply ramp through the pin resistance, because the
+* operating point of the powered-down macro does not converge at slow.
+tran 0.5n 53.73u 0 0.1n uic
 
 wrdata modulator.txt v(clk) v(inp) v(inn) v(q) v(refp) v(refn)
 .endc

@@ -27,9 +27,11 @@ all 637 devices at the last accepted voltages and at extrapolations of up to
 1000 times the last step found no NaN, which points to the iterate and not to
 the model at a sane bias.
 
-The fix is a 0.1 ns step limit in every whole-macro deck. With it the
-modulator deck ran 4 us at typical without a stop, where the 0.5 ns limit
-stopped at 0.94 us. A 0.2 ns limit inside the strobe window alone still
+A 0.1 ns step limit in every whole-macro deck makes the stops rare. With it
+the modulator deck ran 4 us at typical without a stop, where the 0.5 ns limit
+stopped at 0.94 us, and four of five 3.2 us ``ringdown`` records ran through.
+The fifth (the small impulse at typical with Cl at 8 fF) still stopped at
+2.69 us, so the fix is not complete. A 0.2 ns limit inside the strobe window alone still
 stopped at 1.21 us. Every internal node of every block also got its 1 fF
 wiring estimate, which moved the stop but did not remove it. The limit costs
 about 2.4 times the CPU time of the 0.5 ns limit. Shown by the ``modulator``
@@ -44,10 +46,12 @@ does not converge, and ngspice's transient fallback fails too, so the
 ``ringdown`` bench gives no figure there. The macro starts in power-down,
 where the bootstrap capacitors, the CMFB sense capacitors and the dynamic
 DAC select nodes have no DC path, and the PSP model has no limiting for the
-Newton iterations. A start from zero with ``uic`` (a supply ramp through the
-0.5 ohm source into the 1 nF pin capacitor) is being tried in a diagnostic
-copy of the deck. Shown by the ``ringdown`` bench of ``benches/long.toml`` at
-slow, with Cl at 10 fF and at 8 fF.
+Newton iterations. The whole-macro decks now start from zero with ``uic``,
+which is a supply ramp through the 0.5 ohm source into the 1 nF pin
+capacitor while PD is high. A copy of the ``ringdown`` deck started that way
+ran at slow and gave d = 0.0067 and 9.993 MHz from its large impulse. Shown by
+the ``ringdown`` bench of ``benches/long.toml`` at slow, with Cl at 10 fF and
+at 8 fF.
 
 Whole macro too slow with the first clock generator
 ---------------------------------------------------
