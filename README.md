@@ -14,33 +14,33 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, simulated at tran
 
 ## Results
 
-All figures below come from the schematic (transistor level with estimated wire loads), from `signoff sim signoff/benpnp.toml BENCH --corner CORNER --samples 0` unless the run column says otherwise. The whole-macro rows come from `signoff sim benches/long.toml BENCH --corner CORNER --samples 0`, which CI does not run yet. Corners: typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C), fast (ff, 1.32 V, 85 C). Nothing is extracted yet.
+All figures below come from the schematic (transistor level with estimated wire loads), from `signoff sim signoff/benpnp.toml BENCH --corner CORNER --samples 0` unless the run column says otherwise. The whole-macro rows come from `signoff sim benches/long.toml BENCH --corner CORNER --samples 0`, which CI does not run yet. The 1 fF wiring estimate on every internal node was added after the slow and fast block runs. The typical block figures of `clocks`, `comparator`, `bootstrap` and `powerdown` come from runs with it, and the slow and fast block figures from runs before it (the CI runs all of them with it). Corners: typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C), fast (ff, 1.32 V, 85 C). Nothing is extracted yet.
 
 | row | limit | typical | slow | fast | run |
 |---|---|---|---|---|---|
 | differential phase margin | >= 60 deg | 78.2 | 77.8 | 78.0 | `stability` |
 | common-mode phase margin | >= 45 deg | 98.2 | 93.2 | 99.9 | `stability` |
-| resonator loss d | 0 to 0.01 | 0.0059 | operating point failed | 0.0067 | `ringdown` of `benches/long.toml` (Cl = 8 fF) |
-| resonance | 9.95 to 10.05 MHz | 9.995 | operating point failed | 9.996 | same `ringdown` runs |
+| resonator loss d | 0 to 0.01 | 0.0059 | 0.0067 | 0.0067 | `ringdown` of `benches/long.toml` (Cl = 8 fF); fast from the run before the decks started from zero |
+| resonance | 9.95 to 10.05 MHz | 9.995 | 9.993 | 9.996 | same `ringdown` runs |
 | supply rejection, bitstream gain, power, SNDR, wake-up | see the specification | not measured | not measured | not measured | whole-macro runs of 10 s CPU a sample (see [Open items](#open-items)) |
 | power-down current (stretch) | <= 1 uA at fast | 41.3 uA | operating point failed | 130.7 uA | `powerdown` (the row is judged at fast only) |
 | OTA tail Vds at full swing plus kick (project) | >= 100 mV | 249 | 133 | 368 | `ota_headroom` |
 | smallest cascode Vds (project) | >= 80 mV | 138 | 108 | 167 | `ota_headroom` |
-| bootstrapped Vgs, channel 0.3 to 0.9 V (project) | >= 972 mV | 1150 | 1036 | 1259 | `bootstrap` |
-| largest bootstrap terminal voltage (project) | <= 1320 mV | 1369 | 1436 | 1370 | `bootstrap` (not met) |
+| bootstrapped Vgs, channel 0.3 to 0.9 V (project) | >= 972 mV | 1146 | 1036 | 1259 | `bootstrap` |
+| largest bootstrap terminal voltage (project) | <= 1320 mV | 1366 | 1436 | 1370 | `bootstrap` (not met) |
 | F, S, H order errors after PD release, either CLK half (project) | 0 | 0 | 0 | 0 | `clocks` |
-| S-path A opens before F-path A (project) | >= 100 ps | 294 | 467 | 208 | `clocks` |
-| F-path A opens before the B switches (project) | >= 100 ps | 193 | 282 | 150 | `clocks` |
-| all-open gap (project) | >= 100 ps | 1278 | 1291 | 1360 | `clocks` |
-| half-period skew of the sampling edge (project) | <= 15 ps | 14.8 | 26.9 | 6.9 | `clocks` (not met at slow) |
-| comparator decision, 1 mV input (project) | <= 4 ns | 0.70 | 1.51 | 0.48 | `comparator` |
-| valid low after the strobe falls (project) | <= 0.2 ns | 0.125 | 0.184 | 0.092 | `comparator` |
+| S-path A opens before F-path A (project) | >= 100 ps | 317 | 467 | 208 | `clocks` |
+| F-path A opens before the B switches (project) | >= 100 ps | 230 | 282 | 150 | `clocks` |
+| all-open gap (project) | >= 100 ps | 1379 | 1291 | 1360 | `clocks` |
+| half-period skew of the sampling edge (project) | <= 15 ps | 14.0 | 26.9 | 6.9 | `clocks` (not met at slow) |
+| comparator decision, 1 mV input (project) | <= 4 ns | 0.74 | 1.51 | 0.48 | `comparator` |
+| valid low after the strobe falls (project) | <= 0.2 ns | 0.130 | 0.184 | 0.092 | `comparator` |
 
 Other figures from the same runs: OTA DC loop gain 53.3 dB (typical), 52.9 dB (slow), 53.4 dB (fast), and 49.6 dB at full swing plus kick at slow, against a design target of 60 dB (`stability`, `ota_headroom`). Differential unity-gain frequency 129, 141 and 117 MHz. Comparator kick-back 13.3 mV common mode and 2.0 mV differential at typical. Clock generator power 85 uW at typical (`clocks`, with its real loads).
 
 ## Loss capacitor
 
-The resonator's loss is d = 1/Adc + (Cl - Cpa)/C, with C = Cs + Cd + Cl on node A (about 1.01 pF) and Cpa the parasitic on node A that follows the output. The first `ringdown` runs with Cl = 10.2 fF gave d = 0.0080 at typical (0.0080 at the small impulse) and 0.0088 at fast, with the resonance at 9.995 and 9.996 MHz. With the buffer's DC gain of 53.3 dB (1/Adc = 0.0022) this puts Cpa at 4.3 fF at typical, 0.42 % of C. Cl was then cut to 8.0 fF (2.26 um square) to bring d near the middle of its window, and the `ringdown` runs with it gave d = 0.0059 at typical and 0.0067 at fast. The change of d with Cl, 0.0021 for 2.1 fF, agrees with 1/C and confirms the estimate of Cpa. All of these are schematic runs of the `ringdown` bench in `benches/long.toml`, with its 0.1 ns step limit. The slow corner has no figure yet, because the whole macro's operating point fails there.
+The resonator's loss is d = 1/Adc + (Cl - Cpa)/C, with C = Cs + Cd + Cl on node A (about 1.01 pF) and Cpa the parasitic on node A that follows the output. The first `ringdown` runs with Cl = 10.2 fF gave d = 0.0080 at typical (0.0080 at the small impulse) and 0.0088 at fast, with the resonance at 9.995 and 9.996 MHz. With the buffer's DC gain of 53.3 dB (1/Adc = 0.0022) this puts Cpa at 4.3 fF at typical, 0.42 % of C. Cl was then cut to 8.0 fF (2.26 um square) to bring d near the middle of its window. With it the `ringdown` bench gives d = 0.0059 at typical (0.0059 at the small impulse), 0.0067 at slow (0.0067) and 0.0067 at fast (0.0066), and the resonance at 9.995, 9.993 and 9.996 MHz. The change of d with Cl, 0.0021 for 2.1 fF, agrees with 1/C and confirms the estimate of Cpa. All of these are schematic runs of the `ringdown` bench in `benches/long.toml`, with its 0.1 ns step limit. The typical and slow runs start from zero (`uic`), as the decks now do. The fast run and the Cl = 10.2 fF runs started from the operating point, before that change.
 
 ## Set-up and use
 
@@ -108,6 +108,6 @@ The 0.1 ns step limit costs about 2.4 times the CPU time of a 0.5 ns limit, unde
 
 ## Open items
 
-Every row that is not met and every part not built yet stands in `signoff/pending` with its reason. In short: the whole-macro benches run, but at about 10 s of CPU a sample they stay outside CI, and the whole macro's operating point fails at the slow corner. The ring-down rows are met at typical and fast. The bitstream gain, power, SNDR, supply rejection and wake-up rows have no complete run yet. The bootstrap's gate-discharge device sees up to 1.44 V, and the clock generator's half-period skew is 27 ps at slow. The OTA's DC gain is 53 dB against the 60 dB design target. The real-number model, the wake-up sequencer, the layout and three of the four planted faults are not built yet. The fault that is built (`tests/faults/cl_empty_phase.patch`, the switch that empties Cl driven by the wrong phase) is planted only in `benches/long.toml` and has not been run.
+Every row that is not met and every part not built yet stands in `signoff/pending` with its reason. In short: the whole-macro benches run, but at about 10 s of CPU a sample they stay outside CI, and the whole-macro decks now start from zero because the operating point fails at the slow corner. The ring-down rows are met at all three corners, outside CI. The bitstream gain, power, SNDR, supply rejection and wake-up rows have no complete run yet. The bootstrap's gate-discharge device sees up to 1.44 V, and the clock generator's half-period skew is 27 ps at slow. The OTA's DC gain is 53 dB against the 60 dB design target. The real-number model, the wake-up sequencer, the layout and three of the four planted faults are not built yet. The fault that is built (`tests/faults/cl_empty_phase.patch`, the switch that empties Cl driven by the wrong phase) is planted only in `benches/long.toml` and has not been run.
 
 Design failures met so far are in `doc/failures.rst`, and the design review of the plan is in `doc/design_review.rst`.
