@@ -14,7 +14,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, simulated at tran
 
 ## Results
 
-All figures below come from the schematic (transistor level with estimated wire loads), from `signoff sim signoff/benpnp.toml BENCH --corner CORNER --samples 0` unless the run column says otherwise. The whole-macro rows come from `signoff sim benches/long.toml BENCH --corner CORNER --samples 0`, which CI does not run yet. The 1 fF wiring estimate on every internal node was added after the slow and fast block runs. The typical block figures of `clocks`, `comparator`, `bootstrap` and `powerdown` come from runs with it, and the slow and fast block figures from runs before it (the CI runs all of them with it). Corners: typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C), fast (ff, 1.32 V, 85 C). Nothing is extracted yet.
+All figures below come from the schematic (transistor level with estimated wire loads), from `signoff sim signoff/benpnp.toml BENCH --corner CORNER --samples 0` unless the run column says otherwise. The whole-macro rows come from `signoff sim benches/long.toml BENCH --corner CORNER --samples 0`, which CI does not run yet. The block figures are those of the last CI run, with the 1 fF wiring estimate on every internal node. Corners: typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C), fast (ff, 1.32 V, 85 C). Nothing is extracted yet.
 
 | row | limit | typical | slow | fast | run |
 |---|---|---|---|---|---|
@@ -26,15 +26,15 @@ All figures below come from the schematic (transistor level with estimated wire 
 | power-down current (stretch) | <= 1 uA at fast | 41.3 uA | operating point failed | 130.7 uA | `powerdown` (the row is judged at fast only) |
 | OTA tail Vds at full swing plus kick (project) | >= 100 mV | 249 | 133 | 368 | `ota_headroom` |
 | smallest cascode Vds (project) | >= 80 mV | 138 | 108 | 167 | `ota_headroom` |
-| bootstrapped Vgs, channel 0.3 to 0.9 V (project) | >= 972 mV | 1146 | 1036 | 1259 | `bootstrap` |
-| largest bootstrap terminal voltage (project) | <= 1320 mV | 1366 | 1436 | 1370 | `bootstrap` (not met) |
+| bootstrapped Vgs, channel 0.3 to 0.9 V (project) | >= 972 mV | 1146 | 1032 | 1256 | `bootstrap` |
+| largest bootstrap terminal voltage (project) | <= 1320 mV | 1366 | 1433 | 1361 | `bootstrap` (not met) |
 | F, S, H order errors after PD release, either CLK half (project) | 0 | 0 | 0 | 0 | `clocks` |
-| S-path A opens before F-path A (project) | >= 100 ps | 317 | 467 | 208 | `clocks` |
-| F-path A opens before the B switches (project) | >= 100 ps | 230 | 282 | 150 | `clocks` |
-| all-open gap (project) | >= 100 ps | 1379 | 1291 | 1360 | `clocks` |
-| half-period skew of the sampling edge (project) | <= 15 ps | 14.0 | 26.9 | 6.9 | `clocks` (not met at slow) |
-| comparator decision, 1 mV input (project) | <= 4 ns | 0.74 | 1.51 | 0.48 | `comparator` |
-| valid low after the strobe falls (project) | <= 0.2 ns | 0.130 | 0.184 | 0.092 | `comparator` |
+| S-path A opens before F-path A (project) | >= 100 ps | 317 | 506 | 223 | `clocks` |
+| F-path A opens before the B switches (project) | >= 100 ps | 230 | 332 | 179 | `clocks` |
+| all-open gap (project) | >= 100 ps | 1379 | 1412 | 1457 | `clocks` |
+| half-period skew of the sampling edge (project) | <= 15 ps | 14.0 | 27.6 | 6.0 | `clocks` (not met at slow) |
+| comparator decision, 1 mV input (project) | <= 4 ns | 0.74 | 1.59 | 0.51 | `comparator` |
+| valid low after the strobe falls (project) | <= 0.2 ns | 0.130 | 0.193 | 0.096 | `comparator` |
 
 Other figures from the same runs: OTA DC loop gain 53.3 dB (typical), 52.9 dB (slow), 53.4 dB (fast), and 49.6 dB at full swing plus kick at slow, against a design target of 60 dB (`stability`, `ota_headroom`). Differential unity-gain frequency 129, 141 and 117 MHz. Comparator kick-back 13.3 mV common mode and 2.0 mV differential at typical. Clock generator power 85 uW at typical (`clocks`, with its real loads).
 
@@ -104,10 +104,10 @@ CPU times are for one ngspice run on one thread of this machine, from the runs i
 | `clocks`, `comparator` | about 3 min each |
 | whole macro, 635 MOSFETs, 0.1 ns step limit | about 10 s a sample at typical (a 3.2 us `ringdown` run, 128 samples, in about 21 min) |
 
-The 0.1 ns step limit costs about 2.4 times the CPU time of a 0.5 ns limit, under which the runs stop (see the design failures). At 10 s a sample the `modulator` bench (613 samples) needs about 1.7 hours, the `spectrum` bench (2148 samples) about 6 hours and the `ringdown` bench about 45 minutes a corner, so the whole-macro benches with their corners, mismatch samples and fault runs need about 40 CPU hours, far over the CI time on 8 cores. CI as it stands (tests and `signoff run` on the benches marked "yes") took 3 min 22 s of wall time (20 min of CPU) on 8 cores, run as `bash .ci/run` on a clean clone with an empty HOME.
+The 0.1 ns step limit costs about 2.4 times the CPU time of a 0.5 ns limit, under which the runs stop (see the design failures). At 10 s a sample the `modulator` bench (613 samples) needs about 1.7 hours, the `spectrum` bench (2148 samples) about 6 hours and the `ringdown` bench about 45 minutes a corner, so the whole-macro benches with their corners, mismatch samples and fault runs need about 40 CPU hours, far over the CI time on 8 cores. CI as it stands (tests and `signoff run` on the benches marked "yes") took 8 min 14 s of wall time (45 min of CPU) on 8 cores, run as `bash .ci/run` on a clean clone with an empty HOME while two whole-macro runs shared the machine.
 
 ## Open items
 
-Every row that is not met and every part not built yet stands in `signoff/pending` with its reason. In short: the whole-macro benches run, but at about 10 s of CPU a sample they stay outside CI, and the whole-macro decks now start from zero because the operating point fails at the slow corner. The ring-down rows are met at all three corners, outside CI. The bitstream gain, power, SNDR, supply rejection and wake-up rows have no complete run yet. The bootstrap's gate-discharge device sees up to 1.44 V, and the clock generator's half-period skew is 27 ps at slow. The OTA's DC gain is 53 dB against the 60 dB design target. The real-number model, the wake-up sequencer, the layout and three of the four planted faults are not built yet. The fault that is built (`tests/faults/cl_empty_phase.patch`, the switch that empties Cl driven by the wrong phase) is planted only in `benches/long.toml` and has not been run.
+Every row that is not met and every part not built yet stands in `signoff/pending` with its reason. In short: the whole-macro benches run, but at about 10 s of CPU a sample they stay outside CI, and the whole-macro decks now start from zero because the operating point fails at the slow corner. The ring-down rows are met at all three corners, outside CI. The bitstream gain, power, SNDR, supply rejection and wake-up rows have no complete run yet. The bootstrap's gate-discharge device sees up to 1.44 V, and the clock generator's half-period skew is 28 ps at slow. The OTA's DC gain is 53 dB against the 60 dB design target. The real-number model, the wake-up sequencer, the layout and three of the four planted faults are not built yet. The fault that is built (`tests/faults/cl_empty_phase.patch`, the switch that empties Cl driven by the wrong phase) is planted only in `benches/long.toml` and has not been run.
 
 Design failures met so far are in `doc/failures.rst`, and the design review of the plan is in `doc/design_review.rst`.
