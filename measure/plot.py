@@ -30,8 +30,13 @@ def main(argv=None):
     window = hann(length)
     spectrum = np.abs(np.fft.rfft(bits * window)) / (np.sum(window) / 2)
     frequency = np.arange(len(spectrum)) * SAMPLE_RATE / length
-    sndr = sndr_db(bits, SAMPLE_RATE, TONE_HZ)
-    print(f"plotting {length} decisions, SNDR {sndr:.1f} dB")
+    # A record shorter than 2048 decisions cannot resolve the 200 kHz band, so it is plotted without SNDR.
+    if length >= 2048:
+        sndr = sndr_db(bits, SAMPLE_RATE, TONE_HZ)
+        label = f"SNDR {sndr:.1f} dB in 200 kHz"
+    else:
+        label = "too short for SNDR"
+    print(f"plotting {length} decisions, {label}")
 
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.4), dpi=100)
     for axis, span in zip(axes, [(0, SAMPLE_RATE / 2), (9e6, 11e6)]):
@@ -42,7 +47,7 @@ def main(argv=None):
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("dBFS (Hann)")
     axes[1].axvspan(9.9, 10.1, color="tab:orange", alpha=0.15)
-    figure.suptitle(f"{args.title}: {length} samples, SNDR {sndr:.1f} dB in 200 kHz")
+    figure.suptitle(f"{args.title}: {length} samples, {label}")
     figure.tight_layout()
     figure.savefig(args.png)
     print(f"wrote {args.png}")
