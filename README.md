@@ -22,7 +22,9 @@ All figures below come from the schematic (transistor level with estimated wire 
 | common-mode phase margin | >= 45 deg | 98.2 | 93.2 | 99.9 | `stability` |
 | resonator loss d | 0 to 0.01 | 0.0059 | 0.0067 | 0.0067 | `ringdown` of `benches/long.toml` (Cl = 8 fF); fast from the run before the decks started from zero |
 | resonance | 9.95 to 10.05 MHz | 9.995 | 9.993 | 9.996 | same `ringdown` runs |
-| supply rejection, bitstream gain, power, SNDR, wake-up | see the specification | not measured | not measured | not measured | whole-macro runs of 10 s CPU a sample (see [Open items](#open-items)) |
+| bitstream gain, -6 dBFS at 10.078 MHz | within 1 dB | -0.05 dB | not run | -0.08 dB | `modulator` of `benches/long.toml`, started from the operating point before the decks started from zero |
+| power while converting | <= 1.2 mW at typical | 0.516 mW | not judged | 0.649 mW (not judged) | same `modulator` runs; 0.502 mW from VDD, 2.3 uW from the references, 12 uW at the bias input |
+| supply rejection, SNDR, wake-up | see the specification | not measured | not measured | not measured | whole-macro runs of 10 s CPU a sample (see [Open items](#open-items)) |
 | power-down current (stretch) | <= 1 uA at fast | 41.3 uA | operating point failed | 130.7 uA | `powerdown` (the row is judged at fast only) |
 | OTA tail Vds at full swing plus kick (project) | >= 100 mV | 249 | 133 | 368 | `ota_headroom` |
 | smallest cascode Vds (project) | >= 80 mV | 138 | 108 | 167 | `ota_headroom` |
@@ -108,6 +110,6 @@ The 0.1 ns step limit costs about 2.4 times the CPU time of a 0.5 ns limit, unde
 
 ## Open items
 
-Every row that is not met and every part not built yet stands in `signoff/pending` with its reason. In short: the whole-macro benches run, but at about 10 s of CPU a sample they stay outside CI, and the whole-macro decks now start from zero because the operating point fails at the slow corner. The ring-down rows are met at all three corners, outside CI. The bitstream gain, power, SNDR, supply rejection and wake-up rows have no complete run yet. The bootstrap's gate-discharge device sees up to 1.44 V, and the clock generator's half-period skew is 28 ps at slow. The OTA's DC gain is 53 dB against the 60 dB design target. The real-number model, the wake-up sequencer, the layout and three of the four planted faults are not built yet. The fault that is built (`tests/faults/cl_empty_phase.patch`, the switch that empties Cl driven by the wrong phase) is planted only in `benches/long.toml` and has not been run.
+Every row that is not met and every part not built yet stands in `signoff/pending` with its reason. In short: the whole-macro benches run, but at about 10 s of CPU a sample they stay outside CI, and the whole-macro decks now start from zero because the operating point fails at the slow corner. The ring-down rows are met at all three corners, outside CI. The bitstream gain is met at typical and fast and the power at typical, also outside CI. The SNDR, supply rejection and wake-up rows have no complete run yet. `doc/spectrum.png` shows the spectrum of the 512 decisions of the typical `modulator` run (schematic), which is too short to resolve the 200 kHz band. The bootstrap's gate-discharge device sees up to 1.44 V, and the clock generator's half-period skew is 28 ps at slow. The OTA's DC gain is 53 dB against the 60 dB design target. The real-number model, the wake-up sequencer, the layout and three of the four planted faults are not built yet. The fault that is built (`tests/faults/cl_empty_phase.patch`, the switch that empties Cl driven by the wrong phase) is planted only in `benches/long.toml` and has not been run.
 
 Design failures met so far are in `doc/failures.rst`, and the design review of the plan is in `doc/design_review.rst`.
