@@ -106,7 +106,7 @@ CPU times are for one ngspice run on one thread of this machine, from the runs i
 | `clocks`, `comparator` | about 3 min each |
 | whole macro, 635 MOSFETs, 0.1 ns step limit | about 10 s a sample at typical (a 3.2 us `ringdown` run, 128 samples, in about 21 min) |
 
-The 0.1 ns step limit costs about 2.4 times the CPU time of a 0.5 ns limit, under which the runs stop (see the design failures). At 10 s a sample the `modulator` bench (613 samples) needs about 1.7 hours, the `spectrum` bench (2148 samples) about 6 hours and the `ringdown` bench about 45 minutes a corner, so the whole-macro benches with their corners, mismatch samples and fault runs need about 40 CPU hours, far over the CI time on 8 cores. CI as it stands (tests and `signoff run` on the benches marked "yes") took 8 min 14 s of wall time (45 min of CPU) on 8 cores, run as `bash .ci/run` on a clean clone with an empty HOME while two whole-macro runs shared the machine.
+The 0.1 ns step limit costs about 2.4 times the CPU time of a 0.5 ns limit, under which the runs stop (see the design failures). At 10 s a sample the `modulator` bench (613 samples) needs about 1.7 hours, the `spectrum` bench (2148 samples) about 6 hours and the `ringdown` bench about 45 minutes a corner, so the whole-macro benches with their corners, mismatch samples and fault runs need about 40 CPU hours, far over the CI time on 8 cores. CI as it stands (tests and `signoff run` on the benches marked "yes") took 7 min 38 s of wall time (42 min of CPU) on 8 cores, run as `bash .ci/run` on a clean clone with an empty HOME.
 
 ## Open items
 
