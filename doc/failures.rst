@@ -23,7 +23,7 @@ run aborts. The node name is only the first node in the matrix. The PSP model
 as compiled for OSDI has no voltage limiting (it exports no limiting
 function), so a Newton update across the latch's regeneration, or across a
 cascade of clock-generator gates, can run far enough to overflow. A scan of
-all 637 devices at the last accepted voltages and at extrapolations of up to
+all 637 devices of the deck (635 in the macro) at the last accepted voltages and at extrapolations of up to
 1000 times the last step found no NaN, which points to the iterate and not to
 the model at a sane bias.
 
@@ -31,8 +31,8 @@ A 0.1 ns step limit in every whole-macro deck makes the stops rare. With it
 the modulator deck ran 4 us at typical without a stop, where the 0.5 ns limit
 stopped at 0.94 us, and four of five 3.2 us ``ringdown`` records ran through.
 The fifth (the small impulse at typical with Cl at 8 fF) still stopped at
-2.69 us, so the fix is not complete. A 0.2 ns limit inside the strobe window alone still
-stopped at 1.21 us. Every internal node of every block also got its 1 fF
+2.69 us, so the fix is not complete. A 0.2 ns limit inside the strobe window
+alone still stopped at 1.21 us. Every internal node of every block also got its 1 fF
 wiring estimate, which moved the stop but did not remove it. The limit costs
 about 2.4 times the CPU time of the 0.5 ns limit. Shown by the ``modulator``
 deck shortened to 1 to 4 us at typical, in diagnostic copies of the
@@ -46,12 +46,16 @@ does not converge, and ngspice's transient fallback fails too, so the
 ``ringdown`` bench gives no figure there. The macro starts in power-down,
 where the bootstrap capacitors, the CMFB sense capacitors and the dynamic
 DAC select nodes have no DC path, and the PSP model has no limiting for the
-Newton iterations. The whole-macro decks now start from zero with ``uic``,
-which is a supply ramp through the 0.5 ohm source into the 1 nF pin
-capacitor while PD is high. A copy of the ``ringdown`` deck started that way
-ran at slow and gave d = 0.0067 and 9.993 MHz from its large impulse. Shown by
-the ``ringdown`` bench of ``benches/long.toml`` at slow, with Cl at 10 fF and
-at 8 fF.
+Newton iterations. The ``ringdown``, ``supply``, ``modulator`` and
+``spectrum`` decks now start from zero with ``uic``, which is a supply ramp
+through the 0.5 ohm source into the 1 nF pin capacitor while PD is high. With
+it the ``ringdown`` bench ran whole at slow (d = 0.0067, 9.993 MHz). The
+``wakeup`` deck still starts from the operating point, because its .ic on the
+CMFB node is a forced operating-point value, and ``powerdown`` likewise.
+``powerdown`` still fails its operating point at slow, and ``wakeup`` has not
+been run at slow. Shown by the ``ringdown`` bench of
+``benches/long.toml`` at slow, with Cl at 10 fF and at 8 fF and the old start,
+and with Cl at 8 fF and ``uic``.
 
 Whole macro too slow with the first clock generator
 ---------------------------------------------------

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from .spectrum import hann, sndr_db
-from .post import TONE_HZ
+from .post import SNDR_SAMPLES, TONE_HZ
 
 SAMPLE_RATE = 40e6
 
@@ -30,8 +30,8 @@ def main(argv=None):
     window = hann(length)
     spectrum = np.abs(np.fft.rfft(bits * window)) / (np.sum(window) / 2)
     frequency = np.arange(len(spectrum)) * SAMPLE_RATE / length
-    # A record shorter than 2048 decisions cannot resolve the 200 kHz band, so it is plotted without SNDR.
-    if length >= 2048:
+    # A shorter record cannot resolve the 200 kHz band, so it is plotted without SNDR.
+    if length >= SNDR_SAMPLES:
         sndr = sndr_db(bits, SAMPLE_RATE, TONE_HZ)
         label = f"SNDR {sndr:.1f} dB in 200 kHz"
     else:

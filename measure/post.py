@@ -98,8 +98,9 @@ def modulator(folder):
     bits, u, _ = _bitstream(folder)
     if len(bits) < GAIN_SAMPLES:
         raise WaveformError(f"{len(bits)} samples, need {GAIN_SAMPLES}")
-    np.savetxt(os.path.join(folder, "bits.txt"), bits[-GAIN_SAMPLES:], fmt="%d")
-    output = single_bin(bits[-GAIN_SAMPLES:], GAIN_BIN)
+    record = bits[-GAIN_SAMPLES:]
+    np.savetxt(os.path.join(folder, "bits.txt"), record, fmt="%d")
+    output = single_bin(record, GAIN_BIN)
     drive = single_bin(u[-GAIN_SAMPLES:], GAIN_BIN)
     print(f"input_dbfs = {20 * np.log10(abs(drive)):.4g}")
     print(f"gain_db = {20 * np.log10(abs(output) / abs(drive)):.4g}")

@@ -110,6 +110,6 @@ The 0.1 ns step limit costs about 2.4 times the CPU time of a 0.5 ns limit, unde
 
 ## Open items
 
-Every row that is not met and every part not built yet stands in `signoff/pending` with its reason. In short: the whole-macro benches run, but at about 10 s of CPU a sample they stay outside CI, and the whole-macro decks now start from zero because the operating point fails at the slow corner. The ring-down rows are met at all three corners, outside CI. The bitstream gain is met at typical and fast and the power at typical, also outside CI. The SNDR, supply rejection and wake-up rows have no complete run yet. `doc/spectrum.png` shows the spectrum of the 512 decisions of the typical `modulator` run (schematic), which is too short to resolve the 200 kHz band. The bootstrap's gate-discharge device sees up to 1.44 V, and the clock generator's half-period skew is 28 ps at slow. The OTA's DC gain is 53 dB against the 60 dB design target. The real-number model, the wake-up sequencer, the layout and three of the four planted faults are not built yet. The fault that is built (`tests/faults/cl_empty_phase.patch`, the switch that empties Cl driven by the wrong phase) is planted only in `benches/long.toml` and has not been run.
+Every row that is not met and every part not built yet stands in `signoff/pending` with its reason. In short: the whole-macro benches run, but at about 10 s of CPU a sample they stay outside CI, and the ringdown, supply, modulator and spectrum decks now start from zero because the operating point fails at the slow corner (the wakeup and powerdown decks do not yet; powerdown still fails there, and wakeup has not been run at slow). The ring-down rows are met at all three corners, outside CI. The bitstream gain is met at typical and fast and the power at typical, also outside CI. The SNDR, supply rejection and wake-up rows have no complete run yet. `doc/spectrum.png` shows the spectrum of the 512 decisions of the typical `modulator` run (schematic), which is too short to resolve the 200 kHz band. The bootstrap's gate-discharge device sees up to 1.44 V, and the clock generator's half-period skew is 28 ps at slow. The OTA's DC gain is 53 dB against the 60 dB design target. The real-number model, the wake-up sequencer, the layout and three of the four planted faults are not built yet. The fault that is built (`tests/faults/cl_empty_phase.patch`, the switch that empties Cl driven by the wrong phase) is planted only in `benches/long.toml` and has not been run.
 
 Design failures met so far are in `doc/failures.rst`, and the design review of the plan is in `doc/design_review.rst`.
