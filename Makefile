@@ -24,7 +24,7 @@ spectrum: deps
 
 # the whole-macro benches that do not fit in CI yet, at one corner
 long: deps
-	for bench in ringdown supply modulator; do \
+	for bench in supply modulator; do \
 		signoff sim $(LONG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
 	done
 

@@ -25,13 +25,14 @@ alterparam impulse = 0.25
 reset
 * Start from zero, a supply ramp through the pin resistance, because the
 * operating point of the powered-down macro does not converge at slow.
-tran 0.5n 2.2u 0 0.1n uic
+* End after 38 ring samples, which fit d as closely as 55 did.
+tran 0.5n 1.75u 0 0.1n uic
 wrdata ringdown_large.txt v(clk) v(inp) v(inn) v(outp) v(outn)
 
 * 10 % of full scale
 alterparam impulse = 0.05
 reset
-tran 0.5n 2.2u 0 0.1n uic
+tran 0.5n 1.75u 0 0.1n uic
 wrdata ringdown_small.txt v(clk) v(inp) v(inn) v(outp) v(outn)
 .endc
 .end

@@ -110,10 +110,6 @@ The project needs these tools, which it does not install: the sign-off command `
 
 Samples are taken on both CLK edges. A difference between the two CLK halves alternates the sampling instants by ±δ and puts an image of the input tone at fs/2 - f, inside the channel, at 2π f δ relative to the tone. The budget for the whole alternation is 25 ps, which keeps the image of a 10.078 MHz tone under -56 dBc and costs under 1 dB of SNDR. The clock generator's own skew is held to 15 ps by a project row on the `clocks` bench, so the CLK source may add 10 ps, which is a duty cycle of 50 % within 0.04 %. A source that cannot hold this should be divided down from 40 MHz in front of the macro.
 
-## Clock duty cycle
-
-Samples are taken on both CLK edges. A difference between the two CLK halves alternates the sampling instants by ±δ and puts an image of the input tone at fs/2 - f, inside the channel, at 2π f δ relative to the tone. The budget for the whole alternation is 25 ps, which keeps the image of a 10.078 MHz tone under -56 dBc and costs under 1 dB of SNDR. The clock generator's own skew is held to 15 ps by a project row on the `clocks` bench, so the CLK source may add 10 ps, which is a duty cycle of 50 % within 0.04 %. A source that cannot hold this should be divided down from 40 MHz in front of the macro.
-
 ## Benches
 
 Each bench is a plain ngspice deck in `benches/`. The whole-macro benches include `benches/harness.sp`, which drives the supply through 0.5 ohm, the references through 10 ohm, CLK through 50 ohm with 100 ps edges, PD and RST through 1 kohm, and IBIAS from a PMOS mirror on its own bench supply. They start from zero (`uic`), a supply ramp with PD high, and limit the time step to 0.1 ns. The figures of the waveform benches come from `measure/` (a post step of signoff), whose tests in `tests/` run on synthetic records in `tests/cases/`.
