@@ -75,6 +75,8 @@ let settled = time gt 5n
 let vgsmin = 10
 let ronmax = 0
 let vmax = 0
+let peakswitch = 0
+let peakindex = 0
 let vgbmax = 0
 let qmax = 0
 let closemax = 0
@@ -171,38 +173,47 @@ repeat 3
   end
 
   * gate, drain and source pairs of every device of the switch and its drive, and the wells on the top plate
-  let pairs = abs(top - g)
-  let pairs = 0.5 * (pairs + abs(top - v(vdd)) + abs(pairs - abs(top - v(vdd))))
-  let pairs = 0.5 * (pairs + abs(g - v(vdd)) + abs(pairs - abs(g - v(vdd))))
-  let pairs = 0.5 * (pairs + abs(top - bot) + abs(pairs - abs(top - bot)))
-  let pairs = 0.5 * (pairs + abs(bot - v(clear)) + abs(pairs - abs(bot - v(clear))))
-  let pairs = 0.5 * (pairs + abs(bot) + abs(pairs - abs(bot)))
-  let pairs = 0.5 * (pairs + abs(bot - g) + abs(pairs - abs(bot - g)))
-  let pairs = 0.5 * (pairs + abs(bot - sense) + abs(pairs - abs(bot - sense)))
-  let pairs = 0.5 * (pairs + abs(top - ctrl) + abs(pairs - abs(top - ctrl)))
-  let pairs = 0.5 * (pairs + abs(g - ctrl) + abs(pairs - abs(g - ctrl)))
-  let pairs = 0.5 * (pairs + abs(ctrl - bot) + abs(pairs - abs(ctrl - bot)))
-  let pairs = 0.5 * (pairs + abs(g - sense) + abs(pairs - abs(g - sense)))
-  let pairs = 0.5 * (pairs + abs(g - aa) + abs(pairs - abs(g - aa)))
-  let pairs = 0.5 * (pairs + abs(aa - sense) + abs(pairs - abs(aa - sense)))
-  let pairs = 0.5 * (pairs + abs(g - stack) + abs(pairs - abs(g - stack)))
-  let pairs = 0.5 * (pairs + abs(top - stack) + abs(pairs - abs(top - stack)))
-  let pairs = 0.5 * (pairs + abs(stack - v(vdd)) + abs(pairs - abs(stack - v(vdd))))
-  let pairs = 0.5 * (pairs + abs(stack - drive) + abs(pairs - abs(stack - drive)))
-  let pairs = 0.5 * (pairs + abs(drive - v(vdd)) + abs(pairs - abs(drive - v(vdd))))
-  let pairs = 0.5 * (pairs + abs(drive) + abs(pairs - abs(drive)))
-  let pairs = 0.5 * (pairs + abs(drive - onb) + abs(pairs - abs(drive - onb)))
-  let pairs = 0.5 * (pairs + abs(onb) + abs(pairs - abs(onb)))
-  let pairs = 0.5 * (pairs + abs(onb - v(vdd)) + abs(pairs - abs(onb - v(vdd))))
-  let pairs = 0.5 * (pairs + abs(onb - v(ctl)) + abs(pairs - abs(onb - v(ctl))))
-  let pairs = 0.5 * (pairs + abs(up - v(vdd)) + abs(pairs - abs(up - v(vdd))))
-  let pairs = 0.5 * (pairs + abs(up - v(clear)) + abs(pairs - abs(up - v(clear))))
-  let pairs = 0.5 * (pairs + abs(up - drive) + abs(pairs - abs(up - drive)))
-  let pairs = 0.5 * (pairs + abs(up - onb) + abs(pairs - abs(up - onb)))
-  let pm = vecmax(pairs * settled)
-  if pm > vmax
-    let vmax = pm
+  let pair1 = abs(top - g)
+  let pair2 = abs(top - v(vdd))
+  let pair3 = abs(g - v(vdd))
+  let pair4 = abs(top - bot)
+  let pair5 = abs(bot - v(clear))
+  let pair6 = abs(bot)
+  let pair7 = abs(bot - g)
+  let pair8 = abs(bot - sense)
+  let pair9 = abs(top - ctrl)
+  let pair10 = abs(g - ctrl)
+  let pair11 = abs(ctrl - bot)
+  let pair12 = abs(g - sense)
+  let pair13 = abs(g - aa)
+  let pair14 = abs(aa - sense)
+  let pair15 = abs(g - stack)
+  let pair16 = abs(top - stack)
+  let pair17 = abs(stack - v(vdd))
+  let pair18 = abs(stack - drive)
+  let pair19 = abs(drive - v(vdd))
+  let pair20 = abs(drive)
+  let pair21 = abs(drive - onb)
+  let pair22 = abs(onb)
+  let pair23 = abs(onb - v(vdd))
+  let pair24 = abs(onb - v(ctl))
+  let pair25 = abs(up - v(vdd))
+  let pair26 = abs(up - v(clear))
+  let pair27 = abs(up - drive)
+  let pair28 = abs(up - onb)
+
+  * keep the device and terminal pair of the peak for the report
+  let i = 1
+  repeat 28
+    let pp = vecmax(pair$&i * settled)
+    if pp > vmax
+      let vmax = pp
+      let peakswitch = k
+      let peakindex = i
+    end
+    let i = i + 1
   end
+
   let gb = vecmax(g)
   if gb > vgbmax
     let vgbmax = gb
@@ -219,6 +230,9 @@ let close_ps = closemax
 let open_ps = openmax
 echo "vgs_boost_min_mv = $&vgs_boost_min_mv"
 echo "vmax_terminal_mv = $&vmax_terminal_mv"
+* device and terminal pair of each pair vector above, in order
+set pairnames = ( xm8:top-gate xm1:top-vdd xm1:gate-vdd xcb:top-bottom xm3:bottom-clear xm3:bottom-vss xm4:bottom-gate xm4:bottom-sense xm5:top-ctrl xm8:gate-ctrl xm9:ctrl-bottom xs:gate-sense xs:gate-a xs:a-sense xm6:gate-stack xm6:top-stack xm7:stack-vdd xm7:stack-drive xm7:drive-vdd xm10:drive-vss xm10:drive-onb xin:onb-vss xip:onb-vdd xip:onb-on xpo:up-vdd xpc:up-clear xpc:up-drive xpo:up-onb )
+echo "largest terminal voltage: $pairnames[$&peakindex] of switch $&peakswitch"
 echo "ron_ohm = $&ron_ohm"
 echo "vgate_bulk_mv = $&vgate_bulk_mv"
 echo "q_turnon_fc = $&q_turnon_fc"

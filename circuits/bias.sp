@@ -24,20 +24,23 @@ xmncp vbcp vbn vss vss sg13_lv_nmos w=4u l=2u ng=2
 * 20 uA, four fingers of an OTA top source; the cascode at vbcp gives it the OTA's Vsd, so the top currents match
 xmpref pref vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=4
 * the OTA cascode's current density
-xmpcref vbp vbcp pref vdd sg13_lv_pmos w=40u l=0.4u ng=4
+xmpcref vbp vbcp pref vdd sg13_lv_pmos w=40u l=0.5u ng=4
 
 * PMOS mirrors
 * 5 uA for the vbcn diode, which carries about 0.8 pF of OTA cascode gates; 5 uA each for the vbcm replica and idelay, cascoded like the diode
 xmpcn vbcn vbp vdd vdd sg13_lv_pmos w=15u l=0.5u ng=2
 xmpcm pcm vbp vdd vdd sg13_lv_pmos w=15u l=0.5u
-xmpccm vbcm vbcp pcm vdd sg13_lv_pmos w=10u l=0.4u
+xmpccm vbcm vbcp pcm vdd sg13_lv_pmos w=10u l=0.5u
 xmpdl pdl vbp vdd vdd sg13_lv_pmos w=15u l=0.5u
-xmpcdl idelay vbcp pdl vdd sg13_lv_pmos w=10u l=0.4u
+xmpcdl idelay vbcp pdl vdd sg13_lv_pmos w=10u l=0.5u
 
 * cascode gate diodes
-* long channels put each gate about 0.15 V beyond the cascode's own Vgs
+* the long channel puts vbcn about 0.15 V beyond the cascode's own Vgs
 xmcn vbcn vbcn vss vss sg13_lv_nmos w=1.6u l=4u ng=2
-xmcp vbcp vbcp vdd vdd sg13_lv_pmos w=4u l=3u ng=2
+* A short channel at ten times the cascode's current density tracks the cascode
+* over temperature and holds the top sources 15 to 35 mV above saturation. The
+* long-channel diode let them take 200 mV at 85 C and starved the cascode at 1.08 V.
+xmcp vbcp vbcp vdd vdd sg13_lv_pmos w=1u l=0.5u
 
 * common-mode gate replica
 * one OTA top finger into one bottom finger and its cascode, so vbcm is the cmfb level that balances the OTA

@@ -29,31 +29,35 @@ xcrbp rbp1 rbp2 cap_cmim w=4.08u l=4.08u
 xcran ran1 ran2 cap_cmim w=4.08u l=4.08u
 xcrbn rbn1 rbn2 cap_cmim w=4.08u l=4.08u
 
-* refresh switches, bank a: across in c1, charged in c2
-xta1 rap1 spp c1 c1b vdd vss cmfb_tgate
-xta2 rap2 cmfb c1 c1b vdd vss cmfb_tgate
-xta3 rap1 vocm c2 c2b vdd vss cmfb_tgate
-xta4 rap2 vbcm c2 c2b vdd vss cmfb_tgate
-xta5 ran1 spn c1 c1b vdd vss cmfb_tgate
-xta6 ran2 cmfb c1 c1b vdd vss cmfb_tgate
-xta7 ran1 vocm c2 c2b vdd vss cmfb_tgate
-xta8 ran2 vbcm c2 c2b vdd vss cmfb_tgate
+* refresh switches
+* cmfb and vbcm sit 0.3 to 0.43 V above ground, where the PMOS half of a gate
+* never conducts, so the switches on that side are NMOS alone.
 
-* refresh switches, bank b: across in c2, charged in c1
+* bank a: across in c1, charged in c2
+xta1 rap1 spp c1 c1b vdd vss cmfb_tgate
+xta2 rap2 c1 cmfb vss sg13_lv_nmos w=0.5u l=0.3u
+xta3 rap1 vocm c2 c2b vdd vss cmfb_tgate
+xta4 rap2 c2 vbcm vss sg13_lv_nmos w=0.5u l=0.3u
+xta5 ran1 spn c1 c1b vdd vss cmfb_tgate
+xta6 ran2 c1 cmfb vss sg13_lv_nmos w=0.5u l=0.3u
+xta7 ran1 vocm c2 c2b vdd vss cmfb_tgate
+xta8 ran2 c2 vbcm vss sg13_lv_nmos w=0.5u l=0.3u
+
+* bank b: across in c2, charged in c1
 xtb1 rbp1 spp c2 c2b vdd vss cmfb_tgate
-xtb2 rbp2 cmfb c2 c2b vdd vss cmfb_tgate
+xtb2 rbp2 c2 cmfb vss sg13_lv_nmos w=0.5u l=0.3u
 xtb3 rbp1 vocm c1 c1b vdd vss cmfb_tgate
-xtb4 rbp2 vbcm c1 c1b vdd vss cmfb_tgate
+xtb4 rbp2 c1 vbcm vss sg13_lv_nmos w=0.5u l=0.3u
 xtb5 rbn1 spn c2 c2b vdd vss cmfb_tgate
-xtb6 rbn2 cmfb c2 c2b vdd vss cmfb_tgate
+xtb6 rbn2 c2 cmfb vss sg13_lv_nmos w=0.5u l=0.3u
 xtb7 rbn1 vocm c1 c1b vdd vss cmfb_tgate
-xtb8 rbn2 vbcm c1 c1b vdd vss cmfb_tgate
+xtb8 rbn2 c1 vbcm vss sg13_lv_nmos w=0.5u l=0.3u
 
 * preset
 * Through reset the sense capacitors are held at vocm - vbcm and cmfb at vbcm, the running values. The bias settles within about 0.4 us of PD release at slow, well before RST falls 0.79 us after it.
 xtp1 spp vocm hold run vdd vss cmfb_tgate
 xtp2 spn vocm hold run vdd vss cmfb_tgate
-xtp3 cmfb vbcm hold run vdd vss cmfb_tgate
+xtp3 cmfb hold vbcm vss sg13_lv_nmos w=0.5u l=0.3u
 
 * estimated wiring, 1 fF a node
 cw_hold hold vss 1f

@@ -15,9 +15,9 @@ xmp1 foldp vbp vdd vdd sg13_lv_pmos w=480u l=0.5u ng=32
 xmp2 foldn vbp vdd vdd sg13_lv_pmos w=480u l=0.5u ng=32
 
 * PMOS cascodes
-* 60 uA each; weak inversion for gain, 0.4 um to keep the fold node pole high
-xmpc1 outp vbcp foldp vdd sg13_lv_pmos w=120u l=0.4u ng=12
-xmpc2 outn vbcp foldn vdd sg13_lv_pmos w=120u l=0.4u ng=12
+* 60 uA each; weak inversion and 0.5 um for gain, short enough to keep the fold node pole high
+xmpc1 outp vbcp foldp vdd sg13_lv_pmos w=120u l=0.5u ng=12
+xmpc2 outn vbcp foldn vdd sg13_lv_pmos w=120u l=0.5u ng=12
 
 * NMOS cascodes
 * 60 uA each, 12 fingers of the replica cascode
@@ -28,10 +28,6 @@ xmnc2 outn vbcn sinkn vss sg13_lv_nmos w=36u l=1u ng=12
 * 60 uA each, 12 fingers of the 2 um vbcm replica at the vbn current density
 xmn1 sinkp cmfb vss vss sg13_lv_nmos w=24u l=1u ng=12
 xmn2 sinkn cmfb vss vss sg13_lv_nmos w=24u l=1u ng=12
-
-* power-down
-* cmfb is a floating capacitor node, so pull it low here as well as in the CMFB preset
-xmpd cmfb pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * estimated wiring, 1 fF a node
 cw_foldn foldn vss 1f
