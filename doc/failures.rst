@@ -224,3 +224,51 @@ Removing the strobe's own timing tap then cut the F-path-before-B
 separation from 230 to 165 ps, which a longer delay stage restored, and a
 2 um ramp precharge let the strobe fall only 44 ps after the B switches at
 fast, so it is 1 um. Shown by the ``clocks`` bench at the three corners.
+
+A tighter truncation tolerance only moved the Newton stop
+---------------------------------------------------------
+
+The stress deck cut to 3 us, with its 2 ns step limit, stopped at 0.909 us
+at typical, 9 ns after the RST release, at the first strobe. The ramp had
+reached 0.67 V at the end of a 1.2 ns step, and the next step held the
+trip, the strobe and the comparator. With trtol = 3 it stopped at 0.985 us,
+and with trtol = 1 at 2.56 us, after 1900 Newton iterations a sample
+against 740, so a simulator option is no cure. Shown by copies of the
+stress deck at typical with each option.
+
+PMOS cascode starved at the hot low-supply crossings
+----------------------------------------------------
+
+At ss and ff with 1.08 V and 85 C the OTA's smallest cascode Vds at full
+swing plus the DAC kick was 68.6 and 67.4 mV against 80 mV. The long-channel
+vbcp diode ran in strong inversion while the PMOS cascode runs in weak
+inversion, so their gate voltages drifted apart with temperature and the top
+sources took 156 mV at -20 C and 197 mV at 85 C. A 1 um by 0.5 um diode at
+ten times the cascode's current density tracks it and holds the top sources
+15 to 35 mV above saturation. The smallest figure is now 86.7 mV, on the
+NMOS side (ff, 1.08 V, 85 C). Shown by ``ota_headroom`` at the corners and
+the crossings, and a sweep of diode sizes over six corners.
+
+First tracking diode cost loop gain
+-----------------------------------
+
+A 1.2 um by 0.5 um vbcp diode put the top sources only 7 to 21 mV above
+saturation and the loop gain fell from 53.06 to 52.61 dB. Doubling the
+bottom current sources did not help, because at 1 um their output
+conductance is set by their Vds, not by the margin over saturation. A 1 um
+diode with 0.5 um PMOS cascodes (0.4 um before) gives 53.23 dB. Shown by the
+``stability`` and ``ota_headroom`` benches at typical.
+
+Bootstrap terminal voltage at fast
+----------------------------------
+
+The largest terminal voltage of the bootstrap is 1357.6 mV at fast against
+1320 mV. With VDD at 1.32 V any overshoot past a rail fails the row. The
+drive node floats for 0.25 ns between the A phase and the fall of clear and
+is pulled to -38 mV (xm7, drive to vdd), clear dips to -75 mV through xpc
+and xm3, and the drive's own gates overshoot their rails by 25 to 30 mV at
+100 ps edges. A NOR pull-down on the drive node gated by clear removed the
+drive dip but left 1357.2 mV (1342 mV on the switch devices alone), a weaker
+xm5 and xm9 and a 2 um xm1 left it there too, and a reordered NOR stack gave
+1476.9 mV. None was kept. Shown by the ``bootstrap`` bench at fast, which now
+names the device and terminal pair of the peak.
