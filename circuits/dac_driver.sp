@@ -1,53 +1,48 @@
 * DAC select driver
 
 * select latch and break-before-make outputs of one path
-* The select nodes are dynamic: precharged high while s is low, pulled low once
-* by the decision, and held low until s falls even if valid drops first.
+* sel_n is dynamic: precharged high while s is low, pulled low once by valid,
+* and held low until s falls even if valid drops first.
 .subckt dac_driver_path q qb valid s dp dpb dn dnb z zb vdd vss
-* precharge while s is low
-xrp setp s vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xrn setn s vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-
-* Share join between the two sides, because q and qb are never both high.
-xqp setp q join vss sg13_lv_nmos w=1u l=0.13u
-xqn setn qb join vss sg13_lv_nmos w=1u l=0.13u
-* The comparator raises valid only once q and qb have settled, so valid gates the stacks directly.
-xva join valid foot vss sg13_lv_nmos w=1u l=0.13u
-* foot shared with the zb stack
-xft foot s vss vss sg13_lv_nmos w=2u l=0.13u
+* select latch
+xpre  sel_n s vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xset  sel_n valid foot vss sg13_lv_nmos w=1u l=0.13u
+* foot shared with the zb pull-down
+xfoot foot s vss vss sg13_lv_nmos w=2u l=0.13u
 
 * zb low while s is high and undecided
-xzp1 zb s vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xzp2 zb setp vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xzp3 zb setn vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xzn1 zb setp zmid vss sg13_lv_nmos w=1u l=0.13u
-xzn2 zmid setn foot vss sg13_lv_nmos w=1u l=0.13u
+xzbs  zb s vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xzbp  zb sel_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xzbn  zb sel_n foot vss sg13_lv_nmos w=1u l=0.13u
 * four gates of 4 um and wiring, about 35 fF
-xzn z zb vss vss sg13_lv_nmos w=2u l=0.13u
-xzp z zb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xzn   z zb vss vss sg13_lv_nmos w=2u l=0.13u
+xzp   z zb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* Pull dp up only once z is low, so Bd leaves VCM before it reaches a reference.
-* No pull-down on z is needed because z high implies setp high.
-xdp1 dpm setp vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xdp2 dp z dpm vdd sg13_lv_pmos w=1.5u l=0.13u
-xdp3 dp setp vss vss sg13_lv_nmos w=1u l=0.13u
+* Pull dp or dn up only once z is low, so Bd leaves VCM before it reaches a
+* reference. The decision is read from q and qb directly, because the
+* comparator holds them until its next strobe, long after s has fallen.
+xupz  up_z z vdd vdd sg13_lv_pmos w=2u l=0.13u
+xups  up sel_n up_z vdd sg13_lv_pmos w=2u l=0.13u
+xdpp  dp qb up vdd sg13_lv_pmos w=2u l=0.13u
+xdnp  dn q up vdd sg13_lv_pmos w=2u l=0.13u
+
+* hold the other line low; z high implies sel_n high, so z needs no pull-down
+xdps  dp sel_n vss vss sg13_lv_nmos w=1u l=0.13u
+xdpq  dp qb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdns  dn sel_n vss vss sg13_lv_nmos w=1u l=0.13u
+xdnq  dn q vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* complements for the transmission gates
 xdpbn dpb dp vss vss sg13_lv_nmos w=1u l=0.13u
 xdpbp dpb dp vdd vdd sg13_lv_pmos w=2u l=0.13u
-
-xdn1 dnm setn vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xdn2 dn z dnm vdd sg13_lv_pmos w=1.5u l=0.13u
-xdn3 dn setn vss vss sg13_lv_nmos w=1u l=0.13u
 xdnbn dnb dn vss vss sg13_lv_nmos w=1u l=0.13u
 xdnbp dnb dn vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * estimated wiring, 1 fF a node
-cw_dnm dnm vss 1f
-cw_dpm dpm vss 1f
 cw_foot foot vss 1f
-cw_join join vss 1f
-cw_setn setn vss 1f
-cw_setp setp vss 1f
-cw_zmid zmid vss 1f
+cw_sel_n sel_n vss 1f
+cw_up up vss 1f
+cw_up_z up_z vss 1f
 .ends dac_driver_path
 
 .subckt dac_driver q qb valid
