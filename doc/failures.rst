@@ -272,3 +272,23 @@ drive dip but left 1357.2 mV (1342 mV on the switch devices alone), a weaker
 xm5 and xm9 and a 2 um xm1 left it there too, and a reordered NOR stack gave
 1476.9 mV. None was kept. Shown by the ``bootstrap`` bench at fast, which now
 names the device and terminal pair of the peak.
+
+Comparator variants against the strobe stop
+-------------------------------------------
+
+A block deck with the comparator, its SR latch, valid and the DAC driver,
+fed by a ramp-tripped strobe with a 2 ns step limit, stopped in 6 to 10 of
+16 runs at ramp currents of 4.6 to 11 uA. With the strobe edges placed on
+time points it stopped in none, at large and small inputs, so the stop needs
+the strobe edge and the decision inside one Newton solve. Slowing the
+integration (a 0.3/2 um tail) left 1 stop in 16 but moved the regeneration
+into steps of about its own time constant and gave a 5.16 ns decision at
+typical. A 2 um tail stopped 11 times, 30 fF on the latch nodes 14 times, a
+buffered strobe 8 times, an RC soft start of the tail gate once (3.67 ns
+decision), a regeneration switch driven by the latch's own nodes 4 times
+(5.21 ns at slow), and resets on every internal node once (4.19 ns at slow).
+None was kept. In the whole macro with the strobe edges on time points, the
+2 ns reproducer ran through 3 us at typical for about 1022 Newton iterations
+a sample and stopped at slow (1.65 us) and fast (0.45 us) in the clock
+generator's own stages. Shown by the block deck's runs and copies of the
+reproducer.
