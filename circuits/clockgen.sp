@@ -17,14 +17,16 @@ xe2   ce ce1 vdd vss cg_inv_x4
 xeb1  ceb1 clkg vdd vss vdd vss cg_pass
 xeb2  ceb ceb1 vdd vss cg_inv_x4
 
-* delayed clock; k4 and k3 clock the state inside the all-open gap
-xk1   k1 ce vdd vss cg_long length=1.4u
-xk2   k2 k1 vdd vss cg_long length=1.4u
+* Delayed clock; k4 and k3 clock the state inside the all-open gap. The delay
+* comes from plate capacitors on short channels, so it follows the taps over
+* temperature, where long channels fell behind them when hot.
+xk1   k1 ce vdd vss cg_slow side=7u
+xk2   k2 k1 vdd vss cg_slow side=7u
 xk3   k3 k2 vdd vss cg_inv_x4
 xk4   k4 k3 vdd vss cg_inv_x4
 
 * later clock ends the window once the state has settled
-xk5   k5 k4 vdd vss cg_long length=1.6u
+xk5   k5 k4 vdd vss cg_slow side=4u
 xk6   k6 k5 vdd vss cg_inv_x2
 xk7   k7 k6 vdd vss cg_inv_x2
 
@@ -37,7 +39,8 @@ xw    p0 window_n run vdd vss cg_nand2_x4
 * shared timing taps
 xd1   p1b p0 vdd vss cg_inv_x2
 xd2   p2 p1b vdd vss cg_inv
-xd3   p3b p2 vdd vss cg_long length=0.8u
+* holds the F-path A ahead of the B switches
+xd3   p3b p2 vdd vss cg_slow side=3u
 xd4   p4 p3b vdd vss cg_inv
 xba1  open_a1b p0 p2 vdd vss cg_nand2_x2
 xbs   open_sb p0 p4 vdd vss cg_nand2_x4
@@ -206,12 +209,12 @@ xn y von a vss sg13_lv_nmos w=0.3u l=0.13u
 xp y voff a vdd sg13_lv_pmos w=0.6u l=0.13u
 .ends cg_pass
 
-* delay stage of 0.3 to 0.5 ns
-.subckt cg_long y a vdd vss length=1u
-* channel length sets the delay
-xp y a vdd vdd sg13_lv_pmos w=0.6u l={length}
-xn y a vss vss sg13_lv_nmos w=0.3u l={length}
-.ends cg_long
+* delay stage, a small inverter into a plate capacitor of side squared times 1.5 fF/um2
+.subckt cg_slow y a vdd vss side=5u
+xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u
+xc y vss cap_cmim w={side} l={side}
+.ends cg_slow
 
 .subckt cg_inv y a vdd vss
 xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u
