@@ -26,7 +26,7 @@ xk3   k3 k2 vdd vss cg_inv_x4
 xk4   k4 k3 vdd vss cg_inv_x4
 
 * later clock ends the window once the state has settled
-xk5   k5 k4 vdd vss cg_slow side=4u
+xk5   k5 k4 vdd vss cg_slow side=3u
 xk6   k6 k5 vdd vss cg_inv_x2
 xk7   k7 k6 vdd vss cg_inv_x2
 
