@@ -292,3 +292,34 @@ None was kept. In the whole macro with the strobe edges on time points, the
 a sample and stopped at slow (1.65 us) and fast (0.45 us) in the clock
 generator's own stages. Shown by the block deck's runs and copies of the
 reproducer.
+
+Long-channel delay stages fell behind when hot
+----------------------------------------------
+
+At ss, 1.08 V and 85 C the ``clocks`` bench could not measure, because after
+rising CLK edges the new F and S phases rose more than 5 ns after the edge.
+The four long-channel delay stages (k1, k2, k5, p3b) slowed down with heat
+more than the short-channel taps they were timed against. Each is now a
+minimum inverter into a MIM plate capacitor (7, 7, 3 and 3 um sides), which
+tracks the taps. The last new phase now rises 4.55 ns after either edge
+there, and 2.63 ns after either edge at typical (3.60 and 3.06 ns before).
+Shown by the ``clocks`` bench at the three corners and at ss, 1.08 V, 85 C.
+
+Strobe trip stages against the Newton stop
+------------------------------------------
+
+Four loaded stages (2.4 ns) between the trip inverter and the strobe still
+stopped the 2 ns reproducer at 2.58 us with nothing moving but the trip
+node, a 1 fF high-gain node whose Newton iterate ran away. A trip stage
+loaded with 24 fF followed by lighter stages stopped at 0.91 us at slow,
+because one step then carried the light stages, the strobe and the
+comparator together. A trip stage with an idelay-starved rise gave linear
+edges and 2 ns steps, stopped at 2.12 us at slow and put the strobe at 13.8
+ns at fast. Three 73 fF stages on minimum inverters made the trip safe (3 us
+through at typical, 0.1 to 0.2 ns steps at the strobe) but put the strobe at
+18.4 ns at slow, outside 8 to 14 ns, and the run then stopped in the
+comparator's regeneration 1.4 ns after the strobe. A 3 um ramp precharge
+left the larger ramp at 0.76 V at slow, so the strobe stuck high, and a 2.4
+um PMOS in the trip stage put the strobe at 5.8 ns at fast. None was kept,
+and the strobe circuit is unchanged. Shown by copies of the reproducer and
+of the ``clocks`` bench.
