@@ -10,11 +10,11 @@ benpnp is a second-order bandpass delta-sigma modulator, delivered as a hard mac
  IBIAS, PD ──► bias ──► OTA and CMFB biases, VOCM, idelay (strobe delay)
 ```
 
-Every block is a hand-written SPICE subcircuit in `circuits/`, simulated at transistor level in ngspice on the kit's sg13_lv devices and cap_cmim capacitors, with estimated wire loads and plate parasitics. `circuits/benpnp.sp` connects them, 650 MOSFETs in all (resonator 224, clock generator 233, DAC driver 69, CMFB 48, comparator 34, bias 28, OTA 12). The wake-up sequencer, the real-number model and the layout are not built yet (see [Open items](#open-items)).
+Every block is a hand-written SPICE subcircuit in `circuits/`, simulated at transistor level in ngspice on the kit's sg13_lv devices and cap_cmim capacitors, with estimated wire loads and plate parasitics. `circuits/benpnp.sp` connects them, 631 MOSFETs in all (resonator 224, clock generator 233, DAC driver 60, CMFB 39, comparator 34, bias 28, OTA 11). The wake-up sequencer, the real-number model and the layout are not built yet (see [Open items](#open-items)).
 
 ## Results
 
-All figures come from the schematic (transistor level with estimated wire loads). Nothing is extracted yet. The block rows and the wake-up rows come from `signoff sim signoff/benpnp.toml BENCH --corner CORNER --samples 0`, the same benches that CI runs. The whole-macro rows that CI does not run come from `signoff sim benches/long.toml BENCH --corner CORNER --samples 0`. Corners: typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C), fast (ff, 1.32 V, 85 C).
+All figures come from the schematic (transistor level with estimated wire loads). Nothing is extracted yet. The block rows and the power-down, wake-up and ring-down rows come from the last CI run (`signoff run signoff/benpnp.toml`, see [CPU time](#cpu-time)). The whole-macro rows that CI does not run come from `signoff sim benches/long.toml BENCH --corner CORNER --samples 0`, on the present circuits unless the row says otherwise. Corners: typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C), fast (ff, 1.32 V, 85 C).
 
 | row | limit | typical | slow | fast | run |
 |---|---|---|---|---|---|
@@ -48,17 +48,14 @@ Other figures from the same runs: OTA DC loop gain 53.0 dB at typical, against a
 
 ## Crossings
 
-Each block's shortest bench also ran once at the crossings of the specification's ranges that CI does not run (`make crossings`, schematic): ss at 1.08 V and 85 C, ff at 1.08 V and 85 C, ff at 1.32 V and -20 C, and ss and ff each with the passives of the other extreme. Every row holds there except these, which are listed in `signoff/pending`:
+Each block's shortest bench also ran once at the crossings of the specification's ranges that CI does not run (`make crossings`, schematic, on the present circuits): ss at 1.08 V and 85 C, ff at 1.08 V and 85 C, ff at 1.32 V and -20 C, and ss and ff each with the passives of the other extreme. Every row holds there except the bootstrap's terminal voltage, which is listed in `signoff/pending`:
 
 | crossing | bench | figure | limit |
 |---|---|---|---|
-| ss, 1.08 V, 85 C | `ota_headroom` | smallest cascode Vds 68.6 mV | >= 80 mV |
-| ff, 1.08 V, 85 C | `ota_headroom` | smallest cascode Vds 67.4 mV | >= 80 mV |
-| ss, 1.08 V, 85 C | `clocks` | no figure: after rising CLK edges the new F and S phases start more than 5 ns after the edge, outside the bench's window | |
-| ff, 1.32 V, -20 C | `bootstrap` | largest terminal voltage 1364 mV | <= 1320 mV |
-| ff with wcs passives | `bootstrap` | largest terminal voltage 1358 mV | <= 1320 mV |
+| ff, 1.32 V, -20 C | `bootstrap` | largest terminal voltage 1364.3 mV | <= 1320 mV |
+| ff with wcs passives | `bootstrap` | largest terminal voltage 1357.6 mV | <= 1320 mV |
 
-The smallest phase margin at a crossing is 76.3 degrees (ss with bcs passives), the slowest comparator decision 3.15 ns (ss, 85 C), and the largest half-period skew 5.8 ps.
+The nearest figures to their limits at the crossings are the smallest cascode Vds, 86.7 mV (ff, 1.08 V, 85 C, on the NMOS side), the smallest phase margin, 73.3 degrees (ss with bcs passives), the F-path A ahead of the B switches, 150 ps (ff, 1.32 V, -20 C), the slowest comparator decision, 3.34 ns (ss with bcs passives), the largest half-period skew, 6.2 ps (ss with bcs passives), and the smallest DAC break-before-make, 55.7 ps (ff, 1.32 V, -20 C). The OTA's loop gain at full swing plus kick falls to 37.2 dB at ff, 1.08 V, 85 C. The strobe comes 8.6 to 12.7 ns after the CLK edge.
 
 ## Loss capacitor
 
@@ -68,15 +65,23 @@ The resonator's loss is d = 1/Adc + (Cl - Cpa)/C, with C = Cs + Cd + Cl on node 
 
 CI has to fit in 200 CPU-minutes, so that a 2-core machine finishes inside its 120-minute limit. Counted in Newton iterations, which are the same on every machine, the cost of the whole macro is set by its MOSFET count (PSP evaluations are about 90 % of the CPU time) and by the iterations a 25 ns sample needs. The `modulator` bench prints both counts from ngspice's `rusage`.
 
-| run | step limit | Newton iterations a sample | accepted time points a sample | CPU a sample |
+| run | MOSFETs | step limit | Newton iterations a sample | accepted time points a sample |
 |---|---|---|---|---|
-| `modulator` of `benches/long.toml`, typical, whole run | 0.1 ns | 1443 | 335 | 5.3 s (on a loaded machine) |
-| modulator deck cut to 2 us, typical (`scratch` copy) | 0.1 ns | 1350 | 329 | 3.8 s |
-| same, cut to 1.5 us | 0.5 ns | 951 | 165 (192 in a converting sample) | 2.6 s |
+| `modulator` of `benches/long.toml`, typical, whole run | 631 | 0.1 ns | 1383 | 330 |
+| same, with the first clock generator and DAC driver | 650 | 0.1 ns | 1443 | 335 |
+| stress deck from 0.2 to 0.9 us (before the RST release, strobe held), typical | 631 | 2 ns | 716 (787 slow, 655 fast) | 121 |
+| same, with the long-channel delay stages | 650 | 2 ns | 799 | 131 |
+| stress deck to 3 us, typical, with the strobe's edges placed on time points by a source (diagnostic copy) | 650 | 2 ns | 1022 | |
 
-With the 0.1 ns limit the whole-macro benches of the specification (ring-down at three corners, eight mismatch samples and the fault runs, supply rejection, modulator, spectrum, wake-up) come to about 9,300 samples, which is some 600 CPU-minutes at 4 s a sample. So CI runs the block benches, `powerdown` and `wakeup`, and the rest stay in `benches/long.toml`. In that 0.5 ns run about 130 of the 192 accepted time points of a converting sample fall in the first 6 ns after each CLK edge (clock generator cascade, bootstrap drives, the OTA's settling), and about 40 around the strobe.
+With the 0.1 ns limit the whole-macro benches of the specification come to about 9,300 samples, some 600 CPU-minutes. CI runs the block benches, `powerdown`, `wakeup` and `ringdown` (three corners, eight mismatch samples and the planted fault, about 9 CPU-minutes a run), and `supply`, `modulator` and `spectrum` stay in `benches/long.toml`. The ring-down record ends after 38 ring samples, which fit d within 0.00002 of the 55 samples used before at the corners and within 0.0003 over the mismatch samples. Even without a step limit a sample would cost about 700 to 1000 iterations, because about 97 of its 120 accepted time points fall in the first 4 ns after each CLK edge, where the clock generator's cascade, the bootstrap drives and the OTA's settling follow one another.
 
-A step limit of 0.5 ns or more is not yet possible. `make stress` runs the modulator's tone for 10 us with a 2 ns limit at the three corners and the five crossings. Its last run stopped at every one of them, between 0.15 and 1.38 us, with a NaN Newton iterate at a strobe or a slow clock stage ("timestep too small ... trouble with node vdd"). With a 0.5 ns limit the comparator's weaker tail lets the deck run 2 us at every corner, but the full modulator deck still stopped at 4.21 us at typical, and the `ringdown` bench read d = 0.00353 at the small impulse against 0.00546 with the 0.1 ns limit. The design failures (`doc/failures.rst`) record these runs and the options tried.
+A step limit of 0.5 ns or more is not yet possible. `make stress` runs the modulator's tone for 10 us with a 2 ns limit at the three corners and the five crossings. Its last run, on the present circuits, stopped at every one of them, between 0.93 and 1.51 us, each at the first strobes after the RST release ("timestep too small ... trouble with node vdd"):
+
+| corner | typical | slow | fast | ss, 85 C | ff, 1.08 V, 85 C | ff, -20 C | ss, bcs passives | ff, wcs passives |
+|---|---|---|---|---|---|---|---|---|
+| stop, us | 0.933 | 0.964 | 0.957 | 0.988 | 0.933 | 1.208 | 0.937 | 1.509 |
+
+The strobe ramp's trip is the one event of a sample that nothing before it announces, so the step has grown to its limit, and one Newton solve then carries the trip, the strobe and the comparator's decision. With the strobe's edges placed on time points the stress deck ran 3 us at typical and stopped in the clock generator's own stages at slow and fast. With a 0.5 ns limit the ring-down deck stopped at 1.39 us at a strobe, and with the strobe held low (and the previous clock generator) at 0.98 us, 2.6 ns after a CLK edge as the state flops switched. The design failures (`doc/failures.rst`) record these runs and the circuit changes and simulator options tried.
 
 ## Set-up and use
 
@@ -124,7 +129,7 @@ Each bench is a plain ngspice deck in `benches/`. The whole-macro benches includ
 | `bootstrap` | six bootstrapped switches on three drives, 1 pF loads, channels 0.3, 0.6, 0.9 V, the clock generator's phase timing | `vgs_boost_min_mv`, `vmax_terminal_mv`, `ron_ohm`, turn-on charge | yes |
 | `powerdown` | whole macro with PD high and CLK running | `idd_ua` | yes (fast) |
 | `wakeup` | whole macro from PD release, RST 16 clocks later | `bias_error_pct` (supply current over two CLK periods against its settled value), `ocm_error_mv` | yes |
-| `ringdown` | whole macro with REFP = REFN = VCM, one-sample impulse at 50 % and 10 % of full scale | `d`, `f0_mhz`, `d_small`, `f0_small_mhz` | no |
+| `ringdown` | whole macro with REFP = REFN = VCM, one-sample impulse at 50 % and 10 % of full scale, 38 ring samples | `d`, `f0_mhz`, `d_small`, `f0_small_mhz` | yes |
 | `supply` | same, input tone then 20 mVpp VDD tone at 10.078125 MHz, joint tone and ring fit | `rejection_db` | no |
 | `modulator` | whole macro, -6 dBFS at 10.078125 MHz, last 512 decisions, Hann, bin 129 | `gain_db`, `power_mw`, `iterations_per_sample`, `timepoints_per_sample` | no |
 | `spectrum` | whole macro, last 2048 decisions | `sndr_db` | no |
@@ -147,6 +152,6 @@ CI as it stands (tests and `signoff run` on the benches marked "yes") took 6 min
 
 ## Open items
 
-Every row that is not met and every part not built yet stands in `signoff/pending` with its reason. In short: at about 4 s of CPU a sample the ring-down, supply, modulator and spectrum benches stay outside CI, and a step limit above 0.1 ns still ends runs with a Newton stop. Outside CI the ring-down rows are met at all three corners and over the eight mismatch samples, the bitstream gain at all three corners, and the power and the supply rejection at typical. The SNDR row has no run yet. The bootstrap's terminal voltage is 1358 mV at fast against 1320 mV, from switching glitches with VDD at the limit. The OTA's cascode headroom and the clock generator's timing miss at the hot low-supply crossings. The real-number model, the wake-up sequencer, the layout and three of the four planted faults are not built yet. The fault that is built (`tests/faults/a_drive_swap.patch`, the two node-A drives of one branch swapped) is planted in `benches/long.toml`, and a one-record ring-down at typical with it applied gave no ring that the fit accepts.
+Every row that is not met and every part not built yet stands in `signoff/pending` with its reason. In short: at about 4 s of CPU a sample the supply, modulator and spectrum benches stay outside CI, and a step limit above 0.1 ns still ends runs with a Newton stop at the strobe. Outside CI the supply rejection is met at all three corners and over three mismatch samples, the bitstream gain at all three corners and the power at typical. The bootstrap's terminal voltage is 1357.6 mV at fast against 1320 mV, from switching overshoot with VDD at the limit. The power-down current (a stretch row) is 1.9 uA at fast, 1.2 uA of it in the clock generator. The real-number model, the wake-up sequencer, the layout and three of the four planted faults are not built yet. The fault that is built (`tests/faults/a_drive_swap.patch`, the two node-A drives of one branch swapped) runs in CI on the `ringdown` bench.
 
 Design failures met so far are in `doc/failures.rst`, and the design review is in `doc/design_review.rst`.
