@@ -323,3 +323,16 @@ left the larger ramp at 0.76 V at slow, so the strobe stuck high, and a 2.4
 um PMOS in the trip stage put the strobe at 5.8 ns at fast. None was kept,
 and the strobe circuit is unchanged. Shown by copies of the reproducer and
 of the ``clocks`` bench.
+
+A planted fault that makes the row unmeasurable is not counted as caught
+------------------------------------------------------------------------
+
+With the two node-A drives of one branch swapped, the ring-down record is no
+second-order ring, the fit rejects it and the ``resonator_loss`` row has no
+value at every corner. signoff's fault check counts a row as caught only
+when it goes from pass to fail, so the first CI run with the ``ringdown``
+bench ended in SIGNOFF FAIL. The fault stays, with a pending row, and a
+second fault, the loss capacitor's far plate on vcm, moves d below zero,
+where the row's limit catches it (d = -0.0105 at typical and -0.0091 at
+slow). Shown by the fault runs of that CI run and
+by copies of the ring-down bench with each patch at typical and slow.

@@ -18,33 +18,36 @@ All figures come from the schematic (transistor level with estimated wire loads)
 
 | row | limit | typical | slow | fast | run |
 |---|---|---|---|---|---|
-| differential phase margin | >= 60 deg | 85.8 | 77.8 | 82.4 | `stability` |
-| common-mode phase margin | >= 45 deg | 97.2 | 100.1 | 96.8 | `stability` |
-| resonator loss d, large / small impulse | 0 to 0.01 | 0.00558 / 0.00546 | 0.00656 / 0.00657 | 0.00515 / 0.00491 | `ringdown` of `benches/long.toml`, not in CI |
-| resonance | 9.95 to 10.05 MHz | 9.991 | 9.989 | 9.995 | same `ringdown` runs |
-| resonator loss d, 8 mismatch samples at typical | 0 to 0.01 | 0.00533 to 0.00606 (small impulse 0.00450 to 0.00769) | | | `ringdown` of `benches/long.toml` with `--samples 8` |
-| resonance, 8 mismatch samples at typical | 9.95 to 10.05 MHz | 9.990 to 9.992 | | | same runs |
-| bitstream gain, -6 dBFS at 10.078 MHz | within 1 dB | -0.04 dB | -0.06 dB | -0.03 dB | `modulator` of `benches/long.toml`, not in CI |
-| power while converting | <= 1.2 mW at typical | 0.545 mW | 0.425 mW (not judged) | 0.687 mW (not judged) | same `modulator` runs |
-| wake-up: supply current 1 us after PD release | within 1 % | 0.18 % | 0.10 % | 0.04 % | `wakeup` |
-| wake-up: output common mode 1 us after PD release | within 10 mV | 2.5 mV | 1.8 mV | 1.1 mV | `wakeup` |
-| supply rejection, 20 mVpp VDD tone | >= 40 dB | 59.0 dB | not run | not run | `supply` of `benches/long.toml`, not in CI |
-| SNDR | >= 42 dB at typical | not run | | | `spectrum` of `benches/long.toml` |
-| power-down current (stretch) | <= 1 uA at fast | 0.24 uA | 0.16 uA | 1.88 uA | `powerdown` (judged at fast only) |
-| OTA tail Vds at full swing plus kick (project) | >= 100 mV | 249 | 133 | 368 | `ota_headroom` |
-| smallest cascode Vds (project) | >= 80 mV | 138 | 108 | 167 | `ota_headroom` |
+| differential phase margin | >= 60 deg | 82.8 | 75.0 | 79.6 | `stability` |
+| common-mode phase margin | >= 45 deg | 96.7 | 99.4 | 96.1 | `stability` |
+| resonator loss d, large / small impulse | 0 to 0.01 | 0.00552 / 0.00540 | 0.00672 / 0.00674 | 0.00504 / 0.00482 | `ringdown` |
+| resonance | 9.95 to 10.05 MHz | 9.991 | 9.991 | 9.993 | `ringdown` |
+| resonator loss d, 8 mismatch samples at typical | 0 to 0.01 | 0.00545 to 0.00560 (small impulse 0.00537 to 0.00566) | | | `ringdown` |
+| resonance, 8 mismatch samples at typical | 9.95 to 10.05 MHz | 9.990 to 9.992 | | | `ringdown` |
+| bitstream gain, -6 dBFS at 10.078 MHz | within 1 dB | -0.037 dB | -0.06 dB (earlier circuits) | -0.03 dB (earlier circuits) | `modulator` of `benches/long.toml`, not in CI |
+| power while converting | <= 1.2 mW at typical | 0.549 mW | 0.425 mW (earlier circuits, not judged) | 0.687 mW (earlier circuits, not judged) | same `modulator` runs |
+| wake-up: supply current 1 us after PD release | within 1 % | 0.37 % | 0.11 % | 0.18 % | `wakeup` |
+| wake-up: output common mode 1 us after PD release | within 10 mV | 4.6 mV | 1.1 mV | 5.4 mV | `wakeup` |
+| supply rejection, 20 mVpp VDD tone | >= 40 dB | 58.9 dB | 62.0 dB | 89.5 dB | `supply` of `benches/long.toml`, not in CI |
+| supply rejection, 3 mismatch samples at typical | >= 40 dB | 57.3 to 67.2 dB | | | `supply` of `benches/long.toml` with `--samples 3` |
+| SNDR | >= 42 dB at typical | 66 dB (earlier circuits) | | | `spectrum` of `benches/long.toml`, not in CI |
+| power-down current (stretch) | <= 1 uA at fast | | | 1.88 uA | `powerdown` (judged at fast only) |
+| OTA tail Vds at full swing plus kick (project) | >= 100 mV | 250 | 133 | 370 | `ota_headroom` |
+| smallest cascode Vds (project) | >= 80 mV | 151 | 125 | 171 | `ota_headroom` |
 | bootstrapped Vgs, channel 0.3 to 0.9 V (project) | >= 972 mV | 1139 | 1028 | 1247 | `bootstrap` |
 | largest bootstrap terminal voltage (project) | <= 1320 mV | 1258 | 1169 | 1358 | `bootstrap` (not met at fast) |
 | F, S, H order errors after PD release, either CLK half (project) | 0 | 0 | 0 | 0 | `clocks` |
-| S-path A opens before F-path A (project) | >= 100 ps | 305 | 489 | 215 | `clocks` |
-| F-path A opens before the B switches (project) | >= 100 ps | 208 | 264 | 182 | `clocks` |
-| all-open gap (project) | >= 100 ps | 1423 | 1512 | 1468 | `clocks` |
-| half-period skew of the sampling edge (project) | <= 15 ps | 2.9 | 1.2 | 6.6 | `clocks` |
+| S-path A opens before F-path A (project) | >= 100 ps | 263 | 422 | 188 | `clocks` |
+| F-path A opens before the B switches (project) | >= 100 ps | 251 | 443 | 160 | `clocks` |
+| all-open gap (project) | >= 100 ps | 1046 | 2049 | 585 | `clocks` |
+| half-period skew of the sampling edge (project) | <= 15 ps | 1.1 | 6.2 | 4.6 | `clocks` |
 | comparator decision, 1 mV input (project) | <= 4 ns | 2.15 | 3.34 | 1.81 | `comparator` |
 | valid low after the strobe falls (project) | <= 0.2 ns | 0.097 | 0.141 | 0.073 | `comparator` |
-| DAC break-before-make (project) | >= 20 ps | 57.7 | 98.6 | 36.7 | `dac_driver` |
+| DAC break-before-make (project) | >= 20 ps | 88.7 | 144.8 | 60.3 | `dac_driver` |
 
-Other figures from the same runs: OTA DC loop gain 53.0 dB at typical, against a design target of 60 dB, and 49.6 dB at full swing plus kick at slow (`stability`, `ota_headroom`). Differential unity-gain frequency 129, 195 and 110 MHz. Comparator kick-back 11.5 mV common mode at typical, and its power-down current under 0.1 uA at every corner. Clock generator power 101 uW at typical (`clocks`, with its real loads). The bootstrapped switch draws 9 to 26 fC from its sense side at turn-on for channels of 0.3 to 0.9 V (`bootstrap`), which is the charge of its bottom-plate parasitic alone (R18).
+"Earlier circuits" are the runs made before the vbcp diode, CMFB switch, DAC driver and clock generator delay-stage changes of the last revision; they have not been run again. The SNDR record's bitstream is periodic with the 512-sample period of the input tone, because the simulation has no noise, so its in-band error is a set of tones rather than a noise floor.
+
+Other figures from the same runs: OTA DC loop gain 53.2 dB at typical, against a design target of 60 dB, and 50.8 dB at full swing plus kick at slow (`stability`, `ota_headroom`). Comparator kick-back 11.5 mV common mode at typical, and its power-down current under 0.1 uA at every corner. The strobe rises 10.2, 13.5 and 8.9 ns after the CLK edge at typical, slow and fast (`clocks`). The bootstrapped switch draws 9 to 26 fC from its sense side at turn-on for channels of 0.3 to 0.9 V (`bootstrap`), which is the charge of its bottom-plate parasitic alone (R18). The power-down current at fast is 1.2 uA in the clock generator, 0.91 uA of it with CLK stopped, 0.23 uA in the OTA, 0.21 uA in the resonator and 0.15 uA in the bias (a meter in each block's supply, on the circuits before the last revision).
 
 ## Crossings
 
@@ -59,7 +62,7 @@ The nearest figures to their limits at the crossings are the smallest cascode Vd
 
 ## Loss capacitor
 
-The resonator's loss is d = 1/Adc + (Cl - Cpa)/C, with C = Cs + Cd + Cl on node A (about 1.01 pF) and Cpa the parasitic on node A that follows the output. Cl is 8.0 fF (2.26 um square), wired from node A to out (R16). With the reworked bootstrapped switches (R17, R18) the `ringdown` bench gives d = 0.00558 at typical, 0.00656 at slow and 0.00515 at fast, which puts Cpa at about 4.6 fF at typical (3.6 fF at slow, 5.0 fF at fast). d stays inside 0.002 to 0.008 at every corner, so Cl was not changed. The two impulse amplitudes agree within 0.00025.
+The resonator's loss is d = 1/Adc + (Cl - Cpa)/C, with C = Cs + Cd + Cl on node A (about 1.01 pF) and Cpa the parasitic on node A that follows the output. Cl is 8.0 fF (2.26 um square), wired from node A to out (R16). With the reworked bootstrapped switches (R17, R18) the `ringdown` bench of the last CI run gives d = 0.00552 at typical, 0.00672 at slow and 0.00504 at fast, which puts Cpa at about 4.6 fF at typical (3.4 fF at slow, 5.2 fF at fast). d stays inside 0.002 to 0.008 at every corner, so Cl was not changed. The two impulse amplitudes agree within 0.00025.
 
 ## Simulation cost and Newton stops
 
@@ -152,6 +155,6 @@ CI as it stands (tests and `signoff run` on the benches marked "yes") took 6 min
 
 ## Open items
 
-Every row that is not met and every part not built yet stands in `signoff/pending` with its reason. In short: at about 4 s of CPU a sample the supply, modulator and spectrum benches stay outside CI, and a step limit above 0.1 ns still ends runs with a Newton stop at the strobe. Outside CI the supply rejection is met at all three corners and over three mismatch samples, the bitstream gain at all three corners and the power at typical. The bootstrap's terminal voltage is 1357.6 mV at fast against 1320 mV, from switching overshoot with VDD at the limit. The power-down current (a stretch row) is 1.9 uA at fast, 1.2 uA of it in the clock generator. The real-number model, the wake-up sequencer, the layout and three of the four planted faults are not built yet. The fault that is built (`tests/faults/a_drive_swap.patch`, the two node-A drives of one branch swapped) runs in CI on the `ringdown` bench.
+Every row that is not met and every part not built yet stands in `signoff/pending` with its reason. In short: at about 4 s of CPU a sample the supply, modulator and spectrum benches stay outside CI, and a step limit above 0.1 ns still ends runs with a Newton stop at the strobe. Outside CI the supply rejection is met at all three corners and over three mismatch samples, the bitstream gain at all three corners and the power at typical. The bootstrap's terminal voltage is 1357.6 mV at fast against 1320 mV, from switching overshoot with VDD at the limit. The power-down current (a stretch row) is 1.9 uA at fast, 1.2 uA of it in the clock generator. The real-number model, the wake-up sequencer, the layout and the model, layout and logic faults are not built yet. Two resonator faults run in CI on the `ringdown` bench: `tests/faults/cl_on_vcm.patch` (the loss capacitor's far plate on vcm), which drives d below zero, and `tests/faults/a_drive_swap.patch` (the two node-A drives of one branch swapped), which leaves no ring that the fit accepts. signoff counts only a row that goes from pass to fail as caught, so the second stands in `signoff/pending` with a 'tool:' reason.
 
 Design failures met so far are in `doc/failures.rst`, and the design review is in `doc/design_review.rst`.
