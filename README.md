@@ -149,9 +149,10 @@ CPU times are for one ngspice run on one thread of this machine.
 | `stability`, `ota_headroom`, `bootstrap`, `dac_driver` | under 10 s each |
 | `clocks`, `comparator` | about 3 to 4 min each |
 | `wakeup` | about 5 min a corner (68 samples) |
-| whole macro, 650 MOSFETs, 0.1 ns step limit | about 4 s a sample at typical |
+| `ringdown` | about 9 min a run (two records of 70 samples) |
+| whole macro, 631 MOSFETs, 0.1 ns step limit | about 4 s a sample at typical |
 
-CI as it stands (tests and `signoff run` on the benches marked "yes") took 6 min 1 s of wall time and 33 min of CPU (user plus system) on 8 cores, run as `bash .ci/run` on a clean clone with an empty HOME, which is about a sixth of the 200 CPU-minutes that CI may use.
+The last CI run (tests and `signoff run` on the benches marked "yes", with 14 `ringdown` runs for the corners and mismatch samples and 6 for the two planted faults) took 29 min 36 s of wall time and 197.8 min of CPU (user plus system) on 8 cores, run as `bash .ci/run` on a clean clone with an empty HOME. It ended in SIGNOFF OPEN. That is just inside the 200 CPU-minutes that CI may use, so no further whole-macro run fits in CI until the cost of a sample falls.
 
 ## Open items
 
