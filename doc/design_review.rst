@@ -5,10 +5,10 @@ The plan was reviewed before design work by reviewers who had no part in it,
 working from the specification and the plan alone. Each finding below was
 worked through by hand and the plan was changed; no limit was eased. A second
 reading of the plan added R12. The last column names the bench or test that
-covers the finding in this repository. The whole-macro benches ``ringdown``,
-``supply``, ``modulator`` and ``spectrum`` are in ``benches/long.toml`` and
-not yet in CI, because at about 4 s of CPU a sample they do not fit in the
-CI time. ``powerdown`` and ``wakeup`` run in CI.
+covers the finding in this repository. The whole-macro benches ``supply``,
+``modulator`` and ``spectrum`` are in ``benches/long.toml`` and not yet in
+CI, because at about 4 s of CPU a sample they do not fit in the CI time.
+``powerdown``, ``wakeup`` and ``ringdown`` run in CI.
 
 .. list-table::
    :header-rows: 1

@@ -76,7 +76,7 @@ CI has to fit in 200 CPU-minutes, so that a 2-core machine finishes inside its 1
 | same, with the long-channel delay stages | 650 | 2 ns | 799 | 131 |
 | stress deck to 3 us, typical, with the strobe's edges placed on time points by a source (diagnostic copy) | 650 | 2 ns | 1022 | |
 
-With the 0.1 ns limit the whole-macro benches of the specification come to about 9,300 samples, some 600 CPU-minutes. CI runs the block benches, `powerdown`, `wakeup` and `ringdown` (three corners, eight mismatch samples and the planted fault, about 9 CPU-minutes a run), and `supply`, `modulator` and `spectrum` stay in `benches/long.toml`. The ring-down record ends after 38 ring samples, which fit d within 0.00002 of the 55 samples used before at the corners and within 0.0003 over the mismatch samples. Even without a step limit a sample would cost about 700 to 1000 iterations, because about 97 of its 120 accepted time points fall in the first 4 ns after each CLK edge, where the clock generator's cascade, the bootstrap drives and the OTA's settling follow one another.
+With the 0.1 ns limit the whole-macro benches of the specification come to about 9,300 samples, some 600 CPU-minutes. CI runs the block benches, `powerdown`, `wakeup` and `ringdown` (three corners, eight mismatch samples and the two planted faults, about 9 CPU-minutes a run), and `supply`, `modulator` and `spectrum` stay in `benches/long.toml`. The ring-down record ends after 37 ring samples, whose fit, tried on the earlier 2.2 us records cut short, gave d within 0.00002 of the whole records at the corners and within 0.0003 over the mismatch samples. Even without a step limit a sample would cost about 700 to 1000 iterations, because about 97 of its 120 accepted time points fall in the first 4 ns after each CLK edge, where the clock generator's cascade, the bootstrap drives and the OTA's settling follow one another.
 
 A step limit of 0.5 ns or more is not yet possible. `make stress` runs the modulator's tone for 10 us with a 2 ns limit at the three corners and the five crossings. Its last run, on the present circuits, stopped at every one of them, between 0.93 and 1.51 us, each at the first strobes after the RST release ("timestep too small ... trouble with node vdd"):
 
@@ -132,7 +132,7 @@ Each bench is a plain ngspice deck in `benches/`. The whole-macro benches includ
 | `bootstrap` | six bootstrapped switches on three drives, 1 pF loads, channels 0.3, 0.6, 0.9 V, the clock generator's phase timing | `vgs_boost_min_mv`, `vmax_terminal_mv`, `ron_ohm`, turn-on charge | yes |
 | `powerdown` | whole macro with PD high and CLK running | `idd_ua` | yes (fast) |
 | `wakeup` | whole macro from PD release, RST 16 clocks later | `bias_error_pct` (supply current over two CLK periods against its settled value), `ocm_error_mv` | yes |
-| `ringdown` | whole macro with REFP = REFN = VCM, one-sample impulse at 50 % and 10 % of full scale, 38 ring samples | `d`, `f0_mhz`, `d_small`, `f0_small_mhz` | yes |
+| `ringdown` | whole macro with REFP = REFN = VCM, one-sample impulse at 50 % and 10 % of full scale, 37 ring samples | `d`, `f0_mhz`, `d_small`, `f0_small_mhz` | yes |
 | `supply` | same, input tone then 20 mVpp VDD tone at 10.078125 MHz, joint tone and ring fit | `rejection_db` | no |
 | `modulator` | whole macro, -6 dBFS at 10.078125 MHz, last 512 decisions, Hann, bin 129 | `gain_db`, `power_mw`, `iterations_per_sample`, `timepoints_per_sample` | no |
 | `spectrum` | whole macro, last 2048 decisions | `sndr_db` | no |
