@@ -8,7 +8,7 @@ CROSSING_CORNERS := slow_hot,fast_low_hot,fast_cold,slow_fast_passives,fast_slow
 CORNER ?= typical
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: run spectrum long stress crossings check test signoff deps lock bench cases clean
+.PHONY: run spectrum long stress crossings layout check test signoff deps lock bench cases clean
 
 # the modulator at one corner, with the spectrum of its 512 decisions
 run: deps
@@ -37,14 +37,23 @@ crossings: deps
 	signoff sim $(CROSSINGS) stability ota_headroom clocks comparator bootstrap dac_driver \
 		--corner $(CROSSING_CORNERS) --samples 0 --out build/crossings
 
+# the drawn blocks: GDS under build/gds, a PNG of each in doc/
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+DRAWN := resonator ota cmfb
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/kit.py
+	$(KLAYOUT) -rd output=$@ -rd png=doc/$*_layout.png -r $<
+
 # everything CI runs
-check: deps test signoff
+check: deps test layout signoff
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
-	signoff run $(CONFIG)
+signoff: deps layout
+	status=0; for config in $(DRAWN) benpnp; do signoff run signoff/$$config.toml || status=1; done; exit $$status
 
 # one bench while designing: make bench BENCH=clocks CORNER=slow
 bench: deps
