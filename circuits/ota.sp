@@ -28,11 +28,4 @@ xmnc2 outn vbcn sinkn vss sg13_lv_nmos w=36u l=1u ng=12
 * 60 uA each, 12 fingers of the 2 um vbcm replica at the vbn current density
 xmn1 sinkp cmfb vss vss sg13_lv_nmos w=24u l=1u ng=12
 xmn2 sinkn cmfb vss vss sg13_lv_nmos w=24u l=1u ng=12
-
-* estimated wiring, 1 fF a node
-cw_foldn foldn vss 1f
-cw_foldp foldp vss 1f
-cw_sinkn sinkn vss 1f
-cw_sinkp sinkp vss 1f
-cw_tail tail vss 1f
 .ends ota
