@@ -138,8 +138,8 @@ for index, name in enumerate(["xmt_a", "xmt_b", "xmt_c", "xmt_d"]):
 
 # tracks over each row
 track_nets = {
-    "xmp_a": (["foldp", "vdd", "foldn"], 2.0), "xmp_b": (["foldp", "vdd", "foldn"], 2.0),
-    "xmpc": (["outp", "foldp", "foldn", "outn"], 1.2), "xm": (["foldp", "tail", "foldn"], 0.8),
+    "xmp_a": (["foldp", "vdd", "foldn"], 0.6), "xmp_b": (["foldp", "vdd", "foldn"], 0.6),
+    "xmpc": (["outp", "foldp", "foldn", "outn"], 0.5), "xm": (["foldp", "tail", "foldn"], 0.5),
     "xmnc_a": (["outp", "sinkp", "sinkn", "outn"], 0.4), "xmnc_b": (["outp", "sinkp", "sinkn", "outn"], 0.4),
     "xmn_a": (["sinkp", "vss", "sinkn"], 0.35), "xmn_b": (["sinkp", "vss", "sinkn"], 0.35),
 }
@@ -151,7 +151,7 @@ for name, (nets, width) in track_nets.items():
 # vertical stack: rails and rows from the top down, with the gap above each
 STACK = [
     ("rail", "vdd_top"), ("row", "xmp_a"), ("row", "xmp_b"), ("rail", "vdd_middle"), ("row", "xmpc"),
-    ("rail", "vss_top"), ("row", "xm"),
+    ("rail", "vss_top"), ("row", "xm"), ("rail", "vss_input"),
     ("row", "xmnc_a"), ("row", "xmnc_b"), ("row", "xmn_a"), ("row", "xmn_b"),
     ("rail", "vss_middle"), ("row", "xmt_a"), ("row", "xmt_b"), ("row", "xmt_c"), ("row", "xmt_d"),
     ("rail", "vss_bottom"),
