@@ -58,21 +58,6 @@ xtb8 rbn2 c1 vbcm vss sg13_lv_nmos w=0.5u l=0.3u
 xtp1 spp vocm hold run vdd vss cmfb_tgate
 xtp2 spn vocm hold run vdd vss cmfb_tgate
 xtp3 cmfb hold vbcm vss sg13_lv_nmos w=0.5u l=0.3u
-
-* estimated wiring, 1 fF a node
-cw_hold hold vss 1f
-cw_nrmid nrmid vss 1f
-cw_ran1 ran1 vss 1f
-cw_ran2 ran2 vss 1f
-cw_rap1 rap1 vss 1f
-cw_rap2 rap2 vss 1f
-cw_rbn1 rbn1 vss 1f
-cw_rbn2 rbn2 vss 1f
-cw_rbp1 rbp1 vss 1f
-cw_rbp2 rbp2 vss 1f
-cw_run run vss 1f
-cw_spn spn vss 1f
-cw_spp spp vss 1f
 .ends cmfb
 
 * transmission gate
