@@ -19,9 +19,6 @@ xs a gate sense vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * boost capacitor, 0.5 pF against about 45 fF on the gate side
 xcb top bottom cap_cmim w=18.2u l=18.2u
-* estimate: bottom-plate parasitic and gate wiring
-cbottom bottom vss 8f
-cgate gate vss 2f
 
 * recharge to VDD while open, off once the gate is boosted
 xm1 top gate vdd top sg13_lv_pmos w=1u l=0.13u
@@ -51,11 +48,6 @@ xm2 ctrl drive bottom vss sg13_lv_nmos w=1u l=0.13u
 * the A phase.
 xm6 gate top stack vss sg13_lv_nmos w=6u l=0.13u
 xm7 stack vdd drive vss sg13_lv_nmos w=6u l=0.13u
-
-* estimated wiring, 1 fF a node
-cw_ctrl ctrl vss 1f
-cw_stack stack vss 1f
-cw_top top vss 1f
 .ends resonator_switch
 
 * drive of the two switches of one A phase, p and n side
@@ -73,11 +65,6 @@ xpc drive clear up vdd sg13_lv_pmos w=5u l=0.13u
 * Lower device of the gate discharge, below xm7 of each switch. Against 12 um
 * of xm7 it keeps the drive node near 0.25 V at slow while the stacks are high.
 xm10 drive onb vss vss sg13_lv_nmos w=4u l=0.13u
-
-* estimated wiring, 1 fF a node, 2 fF for the line to both switches
-cw_onb onb vss 1f
-cw_up up vss 1f
-cw_drive drive vss 2f
 .ends resonator_drive
 
 * one side of one path
@@ -97,13 +84,6 @@ xcd5 a bd cap_cmim w=8.1u l=8.1u
 * the feedback role, and node A floats in hold, so switches there change nothing.
 * 8 fF: with Cpa near 4.6 fF and 1/Adc near 0.002 it puts d near 0.0056
 xcl a out cap_cmim w=2.26u l=2.26u
-
-* estimate: top-plate and TopMetal1 wiring on node A
-ca a vss 3f
-* estimate: bottom-plate parasitics, 2 % of each capacitor
-cbs bs vss 10f
-cbd bd vss 10f
-cl out vss 0.2f
 
 * node A switches, bottom plates cleared by the B-side phase of the same role
 xa0 a out drive0 sb vdd vss resonator_switch
@@ -145,12 +125,4 @@ xn2 inp vgn outn refn refp vcm f2 f2b s2 s2b drive20 drive21 dp2 dp2b dn2 dn2b z
 
 * reset short across the outputs
 xrst outp outn rst rstb vdd vss resonator_gate wn=4u wp=4u
-
-* estimate: wiring
-cwop outp vss 30f
-cwon outn vss 30f
-cwgp vgp vss 5f
-cwgn vgn vss 5f
-cwip inp vss 20f
-cwin inn vss 20f
 .ends resonator

@@ -1,0 +1,556 @@
+# Resonator layout
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import pya
+import kit
+
+GRID = 0.005
+METAL_ORDER = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+OTHER_LAYERS = {"TopMetal2": (134, 0), "TopVia2": (133, 0), "TopVia1": (125, 0)}
+# cut size, spacing, and the pad drawn on the metal below and above it
+CUT_RULES = {
+    "Via1": (0.19, 0.22, 0.32, 0.40), "Via2": (0.19, 0.22, 0.40, 0.40),
+    "Via3": (0.19, 0.22, 0.40, 0.40), "Via4": (0.19, 0.22, 0.40, 0.40),
+    "TopVia1": (0.42, 0.42, 0.80, 1.64), "TopVia2": (0.90, 1.06, 2.00, 2.00),
+}
+TRACK = 0.7
+TRACK_WIDTH = 0.26
+
+# array pitch and the node-A spine in the gap to the right of each column
+PITCH_X = 12.6
+PITCH_Y = 9.6
+UNIT = 8.1
+SPINE_X = 10.35
+SPINE_WIDTH = 1.64
+SLOT = 2 * PITCH_X
+
+BRANCHES = ["p0", "n0", "p1", "n1", "p2", "n2"]
+COLUMNS = ["p0", "n0", "p1", "n1", "p2", "n2", "n2", "p2", "n1", "p1", "n0", "p0"]
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def layer_index(layout, name):
+    if name in OTHER_LAYERS:
+        return layout.layer(*OTHER_LAYERS[name])
+    return kit.layer(layout, name)
+
+
+def rect(cell, name, x1, y1, x2, y2):
+    layout = cell.layout()
+    box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    cell.shapes(layer_index(layout, name)).insert(box)
+
+
+def square(cell, name, x, y, size):
+    rect(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def hline(cell, name, x1, x2, y, width=TRACK_WIDTH):
+    rect(cell, name, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+
+def vline(cell, name, x, y1, y2, width=TRACK_WIDTH):
+    rect(cell, name, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+
+
+def stack(cell, x, y, low, high, count=1):
+    # Draw the cuts and pads from metal low up to metal high at one point.
+    first, last = METAL_ORDER.index(low), METAL_ORDER.index(high)
+    for level in range(first, last):
+        cut = CUTS[level]
+        size, space, pad_low, pad_high = CUT_RULES[cut]
+        span = count * size + (count - 1) * space
+        square(cell, METAL_ORDER[level], x, y, max(pad_low, span + 2 * (pad_low - size) / 2))
+        square(cell, METAL_ORDER[level + 1], x, y, max(pad_high, span + (pad_high - size)))
+        for i in range(count):
+            for j in range(count):
+                offset_x = -span / 2 + size / 2 + i * (size + space)
+                offset_y = -span / 2 + size / 2 + j * (size + space)
+                square(cell, cut, x + offset_x, y + offset_y, size)
+
+
+def region(cell, layer_pair):
+    layout = cell.layout()
+    index = layout.find_layer(*layer_pair)
+    if index is None:
+        return pya.Region()
+    result = pya.Region(cell.begin_shapes_rec(index))
+    result.merge()
+    return result
+
+
+def boxes(cell, layer_pair):
+    dbu = cell.layout().dbu
+    return sorted((box.to_dtype(dbu) for box in (poly.bbox() for poly in region(cell, layer_pair).each())),
+                  key=lambda box: (box.left, box.bottom))
+
+
+class Row:
+    """A row of MOSFETs with source and drain tracks below and gate tracks above, on Metal2."""
+
+    def __init__(self, layout, name, devices, tie=None, body=None, order=(), gap=0.7):
+        self.cell = layout.create_cell(name)
+        self.tracks = {}
+        self.pmos = any(device[1] == "pmos" for device in devices)
+        cell = self.cell
+        strips, gates = [], []
+        x = 0.0
+        top = 0.0
+
+        # devices, left to right
+        for name_, kind, w, l, ng, drain, gate, source in devices:
+            device = kit.pcell(layout, kind, w=f"{w}u", l=f"{l}u", ng=str(ng))
+            active = max(boxes(device, (1, 0)), key=lambda box: box.area())
+            kit.place(cell, device, x - active.left, -active.bottom)
+            finger = active.height()
+            top = max(top, finger)
+            metal = [box for box in boxes(device, (8, 0)) if box.height() > 0.2]
+            for index, strip in enumerate(metal):
+                strips.append((x - active.left + strip.center().x, source if index % 2 == 0 else drain))
+            poly = boxes(device, (5, 0))
+            left = x - active.left + poly[0].left
+            right = x - active.left + poly[-1].right
+            center = (left + right) / 2
+            rect(cell, "GatPoly", min(left, center - 0.15), finger + 0.15, max(right, center + 0.15), finger + 0.52)
+            square(cell, "Cont", center, finger + 0.35, 0.16)
+            rect(cell, "Metal1", center - 0.13, finger + 0.22, center + 0.13, finger + 0.48)
+            gates.append((center, finger + 0.35, gate))
+            x += active.width() + gap
+
+        # substrate or well tie at the right end
+        well_right, well_bottom, well_top = x + 0.45, -0.45, 0.0
+        if tie:
+            tap = kit.pcell(layout, tie, w="1u", l="1u")
+            shift = 0.2 if tie == "ntap1" else 0.0
+            kit.place(cell, tap, x + shift, 0.0)
+            strips.append((x + shift + 0.5, body))
+
+            # The ntap1 draws its own 1.48 um nBuLay square. Keep it 1 um inside the NWell,
+            # so that the nBuLay generated from the well swallows it (NBL.a).
+            well_right, well_bottom, well_top = x + shift + 2.3, -1.3, 2.3
+            x += 1.0 + shift
+        self.width = x
+        self.top = top
+
+        # source and drain tracks below
+        nets = [net for net in order if any(net == strip[1] for strip in strips)]
+        nets += [net for net in dict.fromkeys(strip[1] for strip in strips) if net not in nets]
+        below = {net: -0.55 - TRACK * index for index, net in enumerate(nets)}
+        for strip_x, net in strips:
+            y = below[net]
+            rect(cell, "Metal1", strip_x - 0.08, y, strip_x + 0.08, 0.1)
+            stack(cell, strip_x, y, "Metal1", "Metal2")
+        for net, y in below.items():
+            hline(cell, "Metal2", -0.3, self.width + 0.3, y)
+            self.tracks.setdefault(net, []).append(y)
+
+        # gate tracks above
+        gate_nets = list(dict.fromkeys(gate[2] for gate in gates))
+        above = {net: top + 0.95 + TRACK * index for index, net in enumerate(gate_nets)}
+        for gate_x, gate_y, net in gates:
+            y = above[net]
+            rect(cell, "Metal1", gate_x - 0.08, gate_y, gate_x + 0.08, y)
+            stack(cell, gate_x, y, "Metal1", "Metal2")
+        for net, y in above.items():
+            hline(cell, "Metal2", -0.3, self.width + 0.3, y)
+            self.tracks.setdefault(net, []).append(y)
+
+        # one well over every PMOS and the tie
+        if self.pmos:
+            rect(cell, "NWell", -0.45, well_bottom, max(well_right, self.width + 0.45), max(well_top, top + 0.45))
+        self.low = min(below.values()) - 0.4
+        self.high = max(above.values()) + 0.4 if above else top + 0.6
+
+
+def place_row(parent, row, x, y, flip=False):
+    """Place a row, upside down if flip, and return {net: [absolute track y]} and its y span."""
+    kit.place(parent, row.cell, x, y, 0, flip)
+    sign = -1 if flip else 1
+    tracks = {net: [y + sign * track for track in values] for net, values in row.tracks.items()}
+    low, high = sorted((y + sign * row.low, y + sign * row.high))
+    return tracks, low, high
+
+
+class Block:
+    """A cell of rows whose tracks end on Metal3 verticals, one a net, at the right of the rows."""
+
+    def __init__(self, layout, name):
+        self.cell = layout.create_cell(name)
+        self.layout = layout
+        self.tracks = {}
+        self.right = 0.0
+
+    def add(self, row, x, y, flip=False):
+        tracks, low, high = place_row(self.cell, row, x, y, flip)
+        for net, values in tracks.items():
+            for value in values:
+                self.tracks.setdefault(net, []).append((value, x - 0.3, x + row.width + 0.3))
+        self.right = max(self.right, x + row.width + 0.3)
+        return low, high
+
+    def verticals(self, nets, x0, extend=None):
+        """Join each net's tracks with a Metal3 vertical; extend maps a net to more y to reach."""
+        extend = extend or {}
+        columns = {}
+        for index, net in enumerate(nets):
+            x = x0 + TRACK * index
+            columns[net] = x
+            ys = [value[0] for value in self.tracks.get(net, [])]
+            for y, left, right in self.tracks.get(net, []):
+                hline(self.cell, "Metal2", right, x, y)
+                stack(self.cell, x, y, "Metal2", "Metal3")
+            ys += extend.get(net, [])
+            if ys:
+                vline(self.cell, "Metal3", x, min(ys), max(ys))
+        return columns
+
+
+def mos(name, kind, w, l, ng, drain, gate, source):
+    return (name, kind, w, l, ng, drain, gate, source)
+
+
+def switch_cell(layout):
+    """Bootstrapped node-A switch. Node A lands on TopMetal1 at (SPINE_X, 0); the cell grows upward."""
+    block = Block(layout, "resonator_switch")
+    cell = block.cell
+    nmos = Row(layout, "switch_nmos", [
+        mos("xs", "nmos", 4, 0.13, 2, "a", "gate", "sense"),
+        mos("xm3", "nmos", 1, 0.13, 1, "bottom", "clear", "vss"),
+        mos("xm4", "nmos", 1, 0.13, 1, "bottom", "gate", "sense"),
+        mos("xm9", "nmos", 1, 0.13, 1, "ctrl", "gate", "bottom"),
+        mos("xm2", "nmos", 1, 0.13, 1, "ctrl", "drive", "bottom"),
+        mos("xm6", "nmos", 6, 0.13, 1, "gate", "top", "stack"),
+        mos("xm7", "nmos", 6, 0.13, 1, "stack", "vdd", "drive"),
+    ], tie="ptap1", body="vss", order=["sense", "bottom", "vss", "ctrl", "gate", "stack", "drive", "a"])
+    pmos = Row(layout, "switch_pmos", [
+        mos("xm1", "pmos", 1, 0.13, 1, "top", "gate", "vdd"),
+        mos("xm8", "pmos", 0.8, 0.13, 1, "gate", "ctrl", "top"),
+        mos("xm5", "pmos", 0.3, 0.13, 1, "ctrl", "gate", "top"),
+    ], tie="ntap1", body="top")
+
+    # rows, the node-A track lowest
+    row_x = 1.0
+    base = -nmos.low + 1.2
+    low, high = block.add(nmos, row_x, base)
+    pmos_base = high + 1.0 - pmos.low
+    pmos_x = row_x + 2.0
+    low_p, high_p = block.add(pmos, pmos_x, pmos_base)
+
+    # node A up to TopMetal1
+    a_y = min(value[0] for value in block.tracks["a"])
+    stack(cell, SPINE_X, a_y, "Metal2", "TopMetal1")
+    vline(cell, "TopMetal1", SPINE_X, 0.0, a_y, SPINE_WIDTH)
+
+    # boost capacitor above the rows
+    cap = kit.pcell(layout, "cmim", w="18.2u", l="18.2u")
+    cap_x, cap_y = 0.9, high_p + 2.0
+    kit.place(cell, cap, cap_x, cap_y)
+    top_of_cap = cap_y + 18.2
+
+    # local verticals to the right of the rows
+    x0 = max(block.right, 14.0) + 0.6
+    nets = ["gate", "ctrl", "stack", "bottom", "top", "sense", "drive", "clear", "vdd", "vss"]
+    island_y = cap_y + 2.0
+    bottom_y = cap_y + 4.0
+    columns = block.verticals(nets, x0, extend={
+        "sense": [0.0], "drive": [0.0], "clear": [0.0], "vdd": [0.0], "vss": [0.0],
+        "top": [island_y], "bottom": [bottom_y]})
+
+    # bottom plate down to its vertical
+    plate_x = cap_x + 18.2 - 1.0
+    hline(cell, "Metal4", columns["bottom"], plate_x, bottom_y, 0.4)
+    stack(cell, columns["bottom"], bottom_y, "Metal3", "Metal4")
+    stack(cell, plate_x, bottom_y, "Metal4", "Metal5")
+
+    # top plate through an island on Metal5
+    island_x = cap_x + 18.2 + 0.6 + 0.3 + 0.6
+    island_x = max(island_x, columns["top"] + 0.4)
+    stack(cell, island_x, island_y, "Metal3", "TopMetal1")
+    if abs(island_x - columns["top"]) > 0.01:
+        hline(cell, "Metal3", columns["top"], island_x, island_y)
+    rect(cell, "TopMetal1", cap_x + 17.0, island_y - 0.82, island_x + 0.82, island_y + 0.82)
+    block.columns = columns
+    block.height = top_of_cap + 0.6
+    return block
+
+
+def drive_cell(layout):
+    """Drive of the two switches of one A phase."""
+    block = Block(layout, "resonator_drive")
+    nmos = Row(layout, "drive_nmos", [
+        mos("xin", "nmos", 1, 0.13, 1, "onb", "on", "vss"),
+        mos("xm10", "nmos", 4, 0.13, 1, "drive", "onb", "vss"),
+    ], tie="ptap1", body="vss")
+    pmos = Row(layout, "drive_pmos", [
+        mos("xip", "pmos", 6, 0.13, 1, "onb", "on", "vdd"),
+        mos("xpo", "pmos", 5, 0.13, 1, "up", "onb", "vdd"),
+        mos("xpc", "pmos", 5, 0.13, 1, "drive", "clear", "up"),
+    ], tie="ntap1", body="vdd")
+    low, high = block.add(nmos, 0.5, -nmos.low + 1.2)
+    block.add(pmos, 0.5, high + 1.2 - pmos.low)
+    x0 = max(block.right, 5.0) + 0.6
+    nets = ["on", "onb", "up", "clear", "drive", "vdd", "vss"]
+    block.columns = block.verticals(nets, x0, extend={net: [0.0] for net in ["on", "clear", "drive", "vdd", "vss"]})
+    block.width = x0 + TRACK * len(nets)
+    return block
+
+
+def gate_group(layout, name, gates, right):
+    """Transmission gates in two rows; every track runs right to the routing channel at x = right."""
+    nmos = Row(layout, name + "_nmos", [
+        mos("xn" + label, "nmos", wn, 0.5, ng, x, on, y) for label, x, y, on, onb, wn, ng in gates
+    ], tie="ptap1", body="vss")
+    pmos = Row(layout, name + "_pmos", [
+        mos("xp" + label, "pmos", wn, 0.2, ng, x, onb, y) for label, x, y, on, onb, wn, ng in gates
+    ], tie="ntap1", body="vdd")
+    cell = layout.create_cell(name)
+    tracks = {}
+    low, high = 0.0, 0.0
+    n_tracks, n_low, n_high = place_row(cell, nmos, 0.0, -nmos.low)
+    p_tracks, p_low, p_high = place_row(cell, pmos, 0.0, n_high + 1.4 + pmos.high, flip=True)
+    for group, width in ((n_tracks, nmos.width), (p_tracks, pmos.width)):
+        for net, values in group.items():
+            for y in values:
+                tracks.setdefault(net, []).append(y)
+                hline(cell, "Metal2", width + 0.3, right, y)
+    return cell, tracks, p_high
+
+
+def build():
+    layout, top = kit.new_layout("resonator")
+    switch = switch_cell(layout)
+    drive = drive_cell(layout)
+
+    # routing channel nets, from left to right
+    clocks = []
+    for path in range(3):
+        clocks += [f"f{path}", f"f{path}b", f"s{path}", f"s{path}b", f"a{path}0", f"a{path}1",
+                   f"dp{path}", f"dp{path}b", f"dn{path}", f"dn{path}b", f"z{path}", f"z{path}b"]
+    channel_nets = ["inp", "inn", "vgp", "vgn", "outp", "outn", "refp", "refn", "vcm"] + clocks + ["rst", "rstb"]
+
+    # transmission-gate stack on the left
+    tg_width = 16.0
+    spread_x0 = tg_width + 1.0
+    spread_nets = [f"{branch}_{plate}" for branch in BRANCHES for plate in ("bs", "bd")]
+    channel_x0 = spread_x0 + TRACK * len(spread_nets) + 1.0
+    vss_x = channel_x0 + 0.8
+    vdd_x = vss_x + 2.4
+    channel = {"vss": vss_x, "vdd": vdd_x}
+    for index, net in enumerate(channel_nets):
+        channel[net] = vdd_x + 1.6 + TRACK * index
+    spread = {net: spread_x0 + TRACK * index for index, net in enumerate(spread_nets)}
+    channel_right = channel[channel_nets[-1]] + 1.5
+
+    # array origin
+    array_x0 = channel_right + 6.0 + PITCH_X
+    column_x = {c: array_x0 + c * PITCH_X for c in range(-1, 13)}
+
+    # vertical plan from the bottom
+    band_lines = 13
+    bottom_switch_top = switch.height
+    bottom_band_low = bottom_switch_top + 1.0
+    bottom_band_high = bottom_band_low + TRACK * 1.4 * band_lines
+    join_low = bottom_band_high + 2.0
+    join_levels = [join_low + 2.0 + 4.0 * i for i in range(6)]
+    join_high = join_levels[-1] + 3.0
+    array_y0 = join_high + 2.0 + PITCH_Y
+    row_y = {r: array_y0 + r * PITCH_Y for r in range(-1, 6)}
+    array_top = row_y[5] + UNIT + 0.6
+    cl_y = array_top + 4.4
+    top_band_low = cl_y + 5.0
+    top_band_high = top_band_low + TRACK * 1.4 * band_lines
+    top_switch_y = top_band_high + 1.0
+
+    def band(low, names):
+        return {name: low + 0.7 + TRACK * 1.4 * index for index, name in enumerate(names)}
+
+    top_band = band(top_band_low, ["vss", "vdd", "outp", "outn", "s0b", "s1b", "s2b", "a00", "a10", "a20",
+                                   "drive00", "drive10", "drive20"])
+    bottom_band = band(bottom_band_low, ["drive01", "drive11", "drive21", "a01", "a11", "a21",
+                                         "f0b", "f1b", "f2b", "vgp", "vgn", "vdd", "vss"])
+
+    # unit array with a ring of dummies
+    unit = kit.pcell(layout, "cmim", w=f"{UNIT}u", l=f"{UNIT}u")
+    for c in range(-1, 13):
+        for r in range(-1, 6):
+            kit.place(top, unit, column_x[c], row_y[r])
+
+    def plate_of(c, r):
+        branch = COLUMNS[c]
+        even = c % 2 == 0
+        sample = (r % 2 == 0) == even
+        return branch, "bs" if sample else "bd"
+
+    # dummies: top plate to own bottom plate, bottom plates joined on Metal5
+    dummy_sites = [(c, r) for c in range(-1, 13) for r in range(-1, 6) if c in (-1, 12) or r in (-1, 5)]
+    for c, r in dummy_sites:
+        x, y = column_x[c], row_y[r]
+        outward = -1 if r == -1 else 1
+        if r in (-1, 5):
+            via_y = y + UNIT / 2 + outward * (UNIT / 2 + 1.3)
+            rect(top, "Metal5", x - 0.6, via_y - 0.9, x + UNIT + 0.6, via_y + 0.9)
+            rect(top, "TopMetal1", x + 2.0, y + UNIT / 2, x + UNIT - 2.0, via_y + outward * 0.82)
+            stack(top, x + UNIT / 2, via_y, "Metal5", "TopMetal1")
+        else:
+            via_x = x + UNIT / 2 + (-1 if c == -1 else 1) * (UNIT / 2 + 1.3)
+            rect(top, "Metal5", via_x - 0.9, y - 0.6, via_x + 0.9, y + UNIT + 0.6)
+            rect(top, "TopMetal1", x + UNIT / 2, y + 2.0, via_x + (-1 if c == -1 else 1) * 0.82, y + UNIT - 2.0)
+            stack(top, via_x, y + UNIT / 2, "Metal5", "TopMetal1")
+    for r in (-1, 5):
+        rect(top, "Metal5", column_x[-1], row_y[r] + 2.0, column_x[12] + UNIT, row_y[r] + UNIT - 2.0)
+    for c in (-1, 12):
+        rect(top, "Metal5", column_x[c] + 2.0, row_y[-1], column_x[c] + UNIT - 2.0, row_y[5] + UNIT)
+
+    # node-A spines and the stubs to each top plate
+    spine_low = join_low
+    for c in range(12):
+        x = column_x[c] + SPINE_X
+        for r in range(5):
+            rect(top, "TopMetal1", column_x[c] + UNIT - 1.0, row_y[r] + 2.0, x, row_y[r] + UNIT - 2.0)
+        if c % 2 == 0:
+            vline(top, "TopMetal1", x, spine_low, top_switch_y, SPINE_WIDTH)
+        else:
+            vline(top, "TopMetal1", x, bottom_switch_top, cl_y, SPINE_WIDTH)
+
+    # joins of the two columns of each branch on TopMetal2
+    left_spine, right_spine = column_x[0] + SPINE_X, column_x[11] + SPINE_X
+    for level, branch in zip(join_levels, BRANCHES):
+        hline(top, "TopMetal2", left_spine, right_spine, level, 2.0)
+        for c in (COLUMNS.index(branch), 11 - COLUMNS.index(branch)):
+            stack(top, column_x[c] + SPINE_X, level, "TopMetal1", "TopMetal2")
+
+    # loss capacitors at the top of the odd spines, plates to out on the top band
+    small = kit.pcell(layout, "cmim", w="2.26u", l="2.26u")
+    for c in range(1, 12, 2):
+        x = column_x[c] + SPINE_X
+        kit.place(top, small, x - 1.13, cl_y - 1.13)
+        rect(top, "TopMetal1", x - 0.82, cl_y - 0.82, x + 0.82, cl_y + 0.82)
+        out = "outp" if COLUMNS[c].startswith("p") else "outn"
+        plate_x = x - 1.13 - 0.6 + 0.45
+        stack(top, plate_x, cl_y, "Metal3", "Metal5")
+        vline(top, "Metal3", plate_x, cl_y, top_band[out])
+        stack(top, plate_x, top_band[out], "Metal3", "Metal4")
+
+    # bottom-plate lines under each column and the bus under the bottom dummy row
+    bus_y = {net: row_y[-1] + 0.9 + TRACK * index for index, net in enumerate(spread_nets)}
+    for c in range(12):
+        branch = COLUMNS[c]
+        lines = {"bs": column_x[c] + 2.2, "bd": column_x[c] + UNIT - 2.2}
+        for plate, x in lines.items():
+            net = f"{branch}_{plate}"
+            vline(top, "Metal4", x, bus_y[net], row_y[4] + UNIT / 2, 0.5)
+            stack(top, x, bus_y[net], "Metal3", "Metal4")
+        for r in range(5):
+            plate = plate_of(c, r)[1]
+            stack(top, lines[plate], row_y[r] + UNIT / 2, "Metal4", "Metal5", count=2)
+    bus_left = column_x[-1] - 1.5
+    for net, y in bus_y.items():
+        hline(top, "Metal3", bus_left, column_x[11] + UNIT, y)
+        stack(top, bus_left, y, "Metal3", "Metal4")
+        hline(top, "Metal4", spread[net], bus_left, y)
+        stack(top, spread[net], y, "Metal3", "Metal4")
+
+    # dummy ring to vss
+    ring_y = row_y[2] + UNIT / 2
+    ring_x = column_x[-1] + UNIT / 2
+    stack(top, ring_x, ring_y, "Metal4", "Metal5", count=2)
+    hline(top, "Metal4", vss_x, ring_x, ring_y, 0.5)
+    stack(top, vss_x, ring_y, "Metal3", "Metal4")
+
+    # switch rows: node-A switches above the even columns and below the odd ones
+    for j in range(6):
+        even, odd = 2 * j, 2 * j + 1
+        for c, y, flip, table in ((even, top_switch_y, False, top_band), (odd, bottom_switch_top, True, bottom_band)):
+            branch = COLUMNS[c]
+            path = branch[1]
+            x = column_x[c]
+            kit.place(top, switch.cell, x, y, 0, flip)
+            if not flip:
+                nets = {"sense": "outp" if branch[0] == "p" else "outn", "drive": f"drive{path}0",
+                        "clear": f"s{path}b", "vdd": "vdd", "vss": "vss"}
+            else:
+                nets = {"sense": "vgp" if branch[0] == "p" else "vgn", "drive": f"drive{path}1",
+                        "clear": f"f{path}b", "vdd": "vdd", "vss": "vss"}
+            for local, net in nets.items():
+                column = x + switch.columns[local]
+                target = table[net]
+                vline(top, "Metal3", column, y, target)
+                stack(top, column, target, "Metal3", "Metal4")
+
+    # A-phase drives at the right end of the switch rows
+    for index, path in enumerate("012"):
+        for y, flip, table, phase, clear in ((top_switch_y, False, top_band, "0", f"s{path}b"),
+                                            (bottom_switch_top, True, bottom_band, "1", f"f{path}b")):
+            x = column_x[12] + PITCH_X + index * (drive.width + 2.0)
+            kit.place(top, drive.cell, x, y, 0, flip)
+            nets = {"on": f"a{path}{phase}", "clear": clear, "drive": f"drive{path}{phase}", "vdd": "vdd", "vss": "vss"}
+            for local, net in nets.items():
+                column = x + drive.columns[local]
+                vline(top, "Metal3", column, y, table[net])
+                stack(top, column, table[net], "Metal3", "Metal4")
+    band_right = column_x[12] + PITCH_X + 3 * (drive.width + 2.0)
+
+    # bands to the channel
+    for table in (top_band, bottom_band):
+        for net, y in table.items():
+            width = 0.6 if net in ("vdd", "vss") else TRACK_WIDTH
+            if net.startswith("drive"):
+                hline(top, "Metal4", column_x[0], band_right, y, width)
+                continue
+            hline(top, "Metal4", channel[net], band_right, y, width)
+            stack(top, channel[net], y, "Metal3", "Metal4")
+
+    # transmission-gate groups, one per branch, and the reset gate
+    groups = []
+    for branch in BRANCHES:
+        side, path = branch[0], branch[1]
+        out = "outp" if side == "p" else "outn"
+        inp = "inn" if side == "p" else "inp"
+        refd, refu = ("refp", "refn") if side == "p" else ("refn", "refp")
+        bs, bd = f"{branch}_bs", f"{branch}_bd"
+        gates = [
+            ("fs", bs, out, f"f{path}", f"f{path}b", 7, 2),
+            ("fd", bd, out, f"f{path}", f"f{path}b", 7, 2),
+            ("ss", bs, inp, f"s{path}", f"s{path}b", 3, 1),
+            ("z", bd, "vcm", f"z{path}", f"z{path}b", 4, 1),
+            ("dp", bd, refd, f"dp{path}", f"dp{path}b", 7, 2),
+            ("dn", bd, refu, f"dn{path}", f"dn{path}b", 7, 2),
+        ]
+        groups.append(("tg_" + branch, gates))
+    groups.append(("tg_reset", [("rst", "outp", "outn", "rst", "rstb", 4, 1)]))
+
+    y = 2.0
+    for name, gates in groups:
+        cell, tracks, height = gate_group(layout, name, gates, tg_width)
+        kit.place(top, cell, 0.0, y)
+        for net, values in tracks.items():
+            for value in values:
+                target = spread.get(net, channel.get(net))
+                hline(top, "Metal2", tg_width, target, y + value)
+                stack(top, target, y + value, "Metal2", "Metal3")
+        y += height + 2.0
+    tg_top = y
+
+    # channel lines and ports
+    height = max(top_switch_y + switch.height, tg_top) + 1.0
+    for net, x in channel.items():
+        width = 2.0 if net in ("vdd", "vss") else TRACK_WIDTH
+        vline(top, "Metal3", x, 0.0, height, width)
+        kit.pin(top, layout, "Metal3", net, x - width / 2, height - 1.0, x + width / 2, height)
+    for net, x in spread.items():
+        ys = [bus_y[net]]
+        vline(top, "Metal3", x, 0.0, height)
+    return layout, top
+
+
+layout, top = build()
+kit.write(layout, top, output)
+kit.snapshot(output, png)
