@@ -28,6 +28,7 @@ UNIT = 8.1
 SPINE_X = 10.35
 SPINE_WIDTH = 1.64
 SLOT = 2 * PITCH_X
+JOIN_PITCH = 5.0
 
 BRANCHES = ["p0", "n0", "p1", "n1", "p2", "n2"]
 COLUMNS = ["p0", "n0", "p1", "n1", "p2", "n2", "n2", "p2", "n1", "p1", "n0", "p0"]
@@ -351,7 +352,10 @@ def build():
 
     # array origin
     array_x0 = channel_right + 6.0 + PITCH_X
-    column_x = {c: array_x0 + c * PITCH_X for c in range(-1, 13)}
+    # Leave a dummy column between the two halves, so that the n2 columns have a
+    # neighbour of the same kind as every other column.
+    column_x = {c: array_x0 + (c + (c >= 6)) * PITCH_X for c in range(-1, 13)}
+    middle_x = array_x0 + 6 * PITCH_X
 
     # vertical plan from the bottom
     band_lines = 13
@@ -359,8 +363,9 @@ def build():
     bottom_band_low = bottom_switch_top + 1.0
     bottom_band_high = bottom_band_low + TRACK * 1.4 * band_lines
     join_low = bottom_band_high + 2.0
-    join_levels = [join_low + 2.0 + 4.0 * i for i in range(6)]
-    join_high = join_levels[-1] + 3.0
+    join_levels = [join_low + 2.0 + JOIN_PITCH * (i + 1) for i in range(6)]
+    shield_levels = [join_low + 2.0, join_levels[-1] + JOIN_PITCH]
+    join_high = shield_levels[-1] + 3.0
     array_y0 = join_high + 2.0 + PITCH_Y
     row_y = {r: array_y0 + r * PITCH_Y for r in range(-1, 6)}
     array_top = row_y[5] + UNIT + 0.6
@@ -379,9 +384,9 @@ def build():
 
     # unit array with a ring of dummies
     unit = kit.pcell(layout, "cmim", w=f"{UNIT}u", l=f"{UNIT}u")
-    for c in range(-1, 13):
+    for x in list(column_x.values()) + [middle_x]:
         for r in range(-1, 6):
-            kit.place(top, unit, column_x[c], row_y[r])
+            kit.place(top, unit, x, row_y[r])
 
     def plate_of(c, r):
         branch = COLUMNS[c]
@@ -391,8 +396,9 @@ def build():
 
     # dummies: top plate to own bottom plate, bottom plates joined on Metal5
     dummy_sites = [(c, r) for c in range(-1, 13) for r in range(-1, 6) if c in (-1, 12) or r in (-1, 5)]
+    dummy_sites += [("middle", r) for r in (-1, 5)]
     for c, r in dummy_sites:
-        x, y = column_x[c], row_y[r]
+        x, y = column_x.get(c, middle_x), row_y[r]
         outward = -1 if r == -1 else 1
         if r in (-1, 5):
             via_y = y + UNIT / 2 + outward * (UNIT / 2 + 1.3)
@@ -409,16 +415,24 @@ def build():
     for c in (-1, 12):
         rect(top, "Metal5", column_x[c] + 2.0, row_y[-1], column_x[c] + UNIT - 2.0, row_y[5] + UNIT)
 
-    # node-A spines and the stubs to each top plate
+    # middle column: top plates through the ring rows, bottom plates on a strip down to the shields
+    vline(top, "TopMetal1", middle_x + UNIT / 2, row_y[-1] + UNIT / 2, row_y[5] + UNIT / 2, SPINE_WIDTH)
+    rect(top, "Metal5", middle_x + 2.0, shield_levels[0], middle_x + UNIT - 2.0, row_y[5] + UNIT)
+
+    # node-A spines
+    # Run each spine over its own column, where its field ends on the column's bottom plates
+    # and not on the substrate. It steps into the gap beside the column only to pass the dummies.
     spine_low = join_low
     for c in range(12):
         x = column_x[c] + SPINE_X
-        for r in range(5):
-            rect(top, "TopMetal1", column_x[c] + UNIT - 1.0, row_y[r] + 2.0, x, row_y[r] + UNIT - 2.0)
-        if c % 2 == 0:
-            vline(top, "TopMetal1", x, spine_low, top_switch_y, SPINE_WIDTH)
-        else:
-            vline(top, "TopMetal1", x, bottom_switch_top, cl_y, SPINE_WIDTH)
+        center = column_x[c] + UNIT / 2
+        first, last = row_y[0] + UNIT / 2, row_y[4] + UNIT / 2
+        vline(top, "TopMetal1", center, first, last, SPINE_WIDTH)
+        for r in (0, 4):
+            rect(top, "TopMetal1", center, row_y[r] + 2.0, x + SPINE_WIDTH / 2, row_y[r] + UNIT - 2.0)
+        low, high = (spine_low, top_switch_y) if c % 2 == 0 else (bottom_switch_top, cl_y)
+        vline(top, "TopMetal1", x, low, first, SPINE_WIDTH)
+        vline(top, "TopMetal1", x, last, high, SPINE_WIDTH)
 
     # joins of the two columns of each branch on TopMetal2
     left_spine, right_spine = column_x[0] + SPINE_X, column_x[11] + SPINE_X
@@ -426,6 +440,11 @@ def build():
         hline(top, "TopMetal2", left_spine, right_spine, level, 2.0)
         for c in (COLUMNS.index(branch), 11 - COLUMNS.index(branch)):
             stack(top, column_x[c] + SPINE_X, level, "TopMetal1", "TopMetal2")
+
+    # grounded lines at both ends of the joins, so that the outer joins see the same neighbours
+    for level in shield_levels:
+        hline(top, "TopMetal2", left_spine, right_spine, level, 2.0)
+        stack(top, middle_x + UNIT / 2, level, "Metal5", "TopMetal2")
 
     # loss capacitors at the top of the odd spines, plates to out on the top band
     small = kit.pcell(layout, "cmim", w="2.26u", l="2.26u")
