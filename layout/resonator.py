@@ -21,13 +21,12 @@ CUT_RULES = {
 TRACK = 0.7
 TRACK_WIDTH = 0.26
 
-# array pitch and the node-A spine in the gap to the right of each column
+# array pitch, and the gap beside each column where its spine leaves the array
 PITCH_X = 12.6
 PITCH_Y = 9.6
 UNIT = 8.1
 SPINE_X = 10.35
 SPINE_WIDTH = 1.64
-SLOT = 2 * PITCH_X
 JOIN_PITCH = 5.0
 
 BRANCHES = ["p0", "n0", "p1", "n1", "p2", "n2"]
@@ -314,7 +313,6 @@ def gate_group(layout, name, gates, right):
     ], tie="ntap1", body="vdd")
     cell = layout.create_cell(name)
     tracks = {}
-    low, high = 0.0, 0.0
     n_tracks, n_low, n_high = place_row(cell, nmos, 0.0, -nmos.low)
     p_tracks, p_low, p_high = place_row(cell, pmos, 0.0, n_high + 1.4 + pmos.high, flip=True)
     for group, width in ((n_tracks, nmos.width), (p_tracks, pmos.width)):
@@ -565,7 +563,6 @@ def build():
         vline(top, "Metal3", x, 0.0, height, width)
         kit.pin(top, layout, "Metal3", net, x - width / 2, height - 1.0, x + width / 2, height)
     for net, x in spread.items():
-        ys = [bus_y[net]]
         vline(top, "Metal3", x, 0.0, height)
     return layout, top
 
