@@ -27,7 +27,7 @@ PITCH_Y = 9.6
 UNIT = 8.1
 SPINE_X = 10.35
 SPINE_WIDTH = 1.64
-JOIN_PITCH = 5.0
+JOIN_OFFSET = 2.0
 
 BRANCHES = ["p0", "n0", "p1", "n1", "p2", "n2"]
 COLUMNS = ["p0", "n0", "p1", "n1", "p2", "n2", "n2", "p2", "n1", "p1", "n0", "p0"]
@@ -356,29 +356,29 @@ def build():
     middle_x = array_x0 + 6 * PITCH_X
 
     # vertical plan from the bottom
-    band_lines = 13
-    bottom_switch_top = switch.height
-    bottom_band_low = bottom_switch_top + 1.0
-    bottom_band_high = bottom_band_low + TRACK * 1.4 * band_lines
-    join_low = bottom_band_high + 2.0
-    join_levels = [join_low + 2.0 + JOIN_PITCH * (i + 1) for i in range(6)]
-    shield_levels = [join_low + 2.0, join_levels[-1] + JOIN_PITCH]
-    join_high = shield_levels[-1] + 3.0
-    array_y0 = join_high + 2.0 + PITCH_Y
-    row_y = {r: array_y0 + r * PITCH_Y for r in range(-1, 6)}
-    array_top = row_y[5] + UNIT + 0.6
-    cl_y = array_top + 4.4
-    top_band_low = cl_y + 5.0
-    top_band_high = top_band_low + TRACK * 1.4 * band_lines
-    top_switch_y = top_band_high + 1.0
-
     def band(low, names):
         return {name: low + 0.7 + TRACK * 1.4 * index for index, name in enumerate(names)}
 
+    bottom_switch_top = switch.height
+    bottom_band_low = bottom_switch_top + 1.0
+    bottom_band = band(bottom_band_low, ["drive01", "drive11", "drive21", "a01", "a11", "a21",
+                                         "f0b", "f1b", "f2b", "vgp", "vgn", "vdd", "vss", "outp", "outn"])
+    bottom_band_high = bottom_band_low + TRACK * 1.4 * len(bottom_band)
+    cl_y = bottom_band_high + 3.0
+    array_y0 = cl_y + 5.0 + PITCH_Y
+    row_y = {r: array_y0 + r * PITCH_Y for r in range(-1, 6)}
+    array_top = row_y[5] + UNIT + 0.6
+    top_band_low = array_top + 3.0
     top_band = band(top_band_low, ["vss", "vdd", "outp", "outn", "s0b", "s1b", "s2b", "a00", "a10", "a20",
                                    "drive00", "drive10", "drive20"])
-    bottom_band = band(bottom_band_low, ["drive01", "drive11", "drive21", "a01", "a11", "a21",
-                                         "f0b", "f1b", "f2b", "vgp", "vgn", "vdd", "vss"])
+    top_band_high = top_band_low + TRACK * 1.4 * len(top_band)
+    top_switch_y = top_band_high + 1.0
+
+    # Lay the joins over rows 0 to 3, two to a row at the same place in every row, so that each
+    # join crosses the same plates and has one near and one far neighbour. Grounded lines end the set.
+    join_levels = [row_y[r] + UNIT / 2 + side * JOIN_OFFSET for r in range(4) for side in (-1, 1)]
+    shield_levels = [join_levels[0], join_levels[-1]]
+    join_levels = join_levels[1:-1]
 
     # unit array with a ring of dummies
     unit = kit.pcell(layout, "cmim", w=f"{UNIT}u", l=f"{UNIT}u")
@@ -413,38 +413,39 @@ def build():
     for c in (-1, 12):
         rect(top, "Metal5", column_x[c] + 2.0, row_y[-1], column_x[c] + UNIT - 2.0, row_y[5] + UNIT)
 
-    # middle column: top plates through the ring rows, bottom plates on a strip down to the shields
-    vline(top, "TopMetal1", middle_x + UNIT / 2, row_y[-1] + UNIT / 2, row_y[5] + UNIT / 2, SPINE_WIDTH)
-    rect(top, "Metal5", middle_x + 2.0, shield_levels[0], middle_x + UNIT - 2.0, row_y[5] + UNIT)
+    # Join the top plates of the middle column through the ring rows, and draw the same line over
+    # the side columns, so that the outer and the inner columns face the same dummies.
+    rect(top, "Metal5", middle_x + 2.0, row_y[-1], middle_x + UNIT - 2.0, row_y[5] + UNIT)
+    for x in (column_x[-1], middle_x, column_x[12]):
+        vline(top, "TopMetal1", x + UNIT / 2, row_y[-1] + UNIT / 2, row_y[5] + UNIT / 2, SPINE_WIDTH)
 
     # node-A spines
     # Run each spine over its own column, where its field ends on the column's bottom plates
-    # and not on the substrate. It steps into the gap beside the column only to pass the dummies.
-    spine_low = join_low
+    # and not on the substrate. It steps into the gap beside the column only to pass the dummies,
+    # upward to the sample switch from the even columns and downward to the loss capacitor and
+    # the feedback switch from the odd ones.
     for c in range(12):
         x = column_x[c] + SPINE_X
         center = column_x[c] + UNIT / 2
         first, last = row_y[0] + UNIT / 2, row_y[4] + UNIT / 2
         vline(top, "TopMetal1", center, first, last, SPINE_WIDTH)
-        for r in (0, 4):
-            rect(top, "TopMetal1", center, row_y[r] + 2.0, x + SPINE_WIDTH / 2, row_y[r] + UNIT - 2.0)
-        low, high = (spine_low, top_switch_y) if c % 2 == 0 else (bottom_switch_top, cl_y)
-        vline(top, "TopMetal1", x, low, first, SPINE_WIDTH)
-        vline(top, "TopMetal1", x, last, high, SPINE_WIDTH)
+        exit_row, end = (4, top_switch_y) if c % 2 == 0 else (0, bottom_switch_top)
+        exit_y = row_y[exit_row] + UNIT / 2
+        rect(top, "TopMetal1", center, row_y[exit_row] + 2.0, x + SPINE_WIDTH / 2, row_y[exit_row] + UNIT - 2.0)
+        vline(top, "TopMetal1", x, exit_y, end, SPINE_WIDTH)
 
     # joins of the two columns of each branch on TopMetal2
-    left_spine, right_spine = column_x[0] + SPINE_X, column_x[11] + SPINE_X
+    # Carry every join over the whole width of the outer columns, so that p0 is crossed like the rest.
+    left_spine, right_spine = column_x[0] - 1.0, column_x[11] + UNIT + 1.0
     for level, branch in zip(join_levels, BRANCHES):
         hline(top, "TopMetal2", left_spine, right_spine, level, 2.0)
         for c in (COLUMNS.index(branch), 11 - COLUMNS.index(branch)):
-            stack(top, column_x[c] + SPINE_X, level, "TopMetal1", "TopMetal2")
-
-    # grounded lines at both ends of the joins, so that the outer joins see the same neighbours
+            stack(top, column_x[c] + UNIT / 2, level, "TopMetal1", "TopMetal2")
     for level in shield_levels:
         hline(top, "TopMetal2", left_spine, right_spine, level, 2.0)
-        stack(top, middle_x + UNIT / 2, level, "Metal5", "TopMetal2")
+        stack(top, middle_x + UNIT / 2, level, "TopMetal1", "TopMetal2")
 
-    # loss capacitors at the top of the odd spines, plates to out on the top band
+    # loss capacitors on the odd spines below the array, plates to out on the bottom band
     small = kit.pcell(layout, "cmim", w="2.26u", l="2.26u")
     for c in range(1, 12, 2):
         x = column_x[c] + SPINE_X
@@ -453,8 +454,8 @@ def build():
         out = "outp" if COLUMNS[c].startswith("p") else "outn"
         plate_x = x - 1.13 - 0.6 + 0.45
         stack(top, plate_x, cl_y, "Metal3", "Metal5")
-        vline(top, "Metal3", plate_x, cl_y, top_band[out])
-        stack(top, plate_x, top_band[out], "Metal3", "Metal4")
+        vline(top, "Metal3", plate_x, cl_y, bottom_band[out])
+        stack(top, plate_x, bottom_band[out], "Metal3", "Metal4")
 
     # bottom-plate lines under each column and the bus under the bottom dummy row
     bus_y = {net: row_y[-1] + 0.9 + TRACK * index for index, net in enumerate(spread_nets)}
