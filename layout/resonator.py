@@ -381,6 +381,7 @@ def build():
     join_levels = join_levels[1:-1]
 
     # unit array with a ring of dummies
+    print(f"array: 12 columns of 5 units, {len(column_x) + 1} columns with the dummies")
     unit = kit.pcell(layout, "cmim", w=f"{UNIT}u", l=f"{UNIT}u")
     for x in list(column_x.values()) + [middle_x]:
         for r in range(-1, 6):
@@ -420,6 +421,7 @@ def build():
         vline(top, "TopMetal1", x + UNIT / 2, row_y[-1] + UNIT / 2, row_y[5] + UNIT / 2, SPINE_WIDTH)
 
     # node-A spines
+    print("node A: spines, joins and loss capacitors")
     # Run each spine over its own column, where its field ends on the column's bottom plates
     # and not on the substrate. It steps into the gap beside the column only to pass the dummies,
     # upward to the sample switch from the even columns and downward to the loss capacitor and
@@ -436,13 +438,13 @@ def build():
 
     # joins of the two columns of each branch on TopMetal2
     # Carry every join over the whole width of the outer columns, so that p0 is crossed like the rest.
-    left_spine, right_spine = column_x[0] - 1.0, column_x[11] + UNIT + 1.0
+    join_left, join_right = column_x[0] - 1.0, column_x[11] + UNIT + 1.0
     for level, branch in zip(join_levels, BRANCHES):
-        hline(top, "TopMetal2", left_spine, right_spine, level, 2.0)
+        hline(top, "TopMetal2", join_left, join_right, level, 2.0)
         for c in (COLUMNS.index(branch), 11 - COLUMNS.index(branch)):
             stack(top, column_x[c] + UNIT / 2, level, "TopMetal1", "TopMetal2")
     for level in shield_levels:
-        hline(top, "TopMetal2", left_spine, right_spine, level, 2.0)
+        hline(top, "TopMetal2", join_left, join_right, level, 2.0)
         stack(top, middle_x + UNIT / 2, level, "TopMetal1", "TopMetal2")
 
     # loss capacitors on the odd spines below the array, plates to out on the bottom band
@@ -527,6 +529,7 @@ def build():
             stack(top, channel[net], y, "Metal3", "Metal4")
 
     # transmission-gate groups, one per branch, and the reset gate
+    print("bottom-plate switches and ports")
     groups = []
     for branch in BRANCHES:
         side, path = branch[0], branch[1]
