@@ -20,7 +20,9 @@ rclock clk_source clk 50
 
 * power-down and reset as the sequencer drives them, through a cell's output resistance
 vpd pd_source 0 pwl(0 {vdd} {t_pd} {vdd} {t_pd + 100p} 0)
-vrst rst_source 0 pwl(0 {vdd} {t_rst} {vdd} {t_rst + 100p} 0)
+* RST rises again at t_rst_again for 100 ns; only the ring-down deck uses it
+vrst rst_source 0 pwl(0 {vdd} {t_rst} {vdd} {t_rst + 100p} 0
++ {t_rst_again} 0 {t_rst_again + 100p} {vdd} {t_rst_again + 100n} {vdd} {t_rst_again + 100.1n} 0)
 rpd pd_source pd 1k
 rrst rst_source rst 1k
 

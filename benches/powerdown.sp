@@ -2,7 +2,7 @@ benpnp power-down supply current
 * PD stays high with CLK running at the pin; the current is averaged over the last microsecond.
 
 .param vdd_tone = 0 tone_hz = 10.078125meg vref_dac = {vref}
-.param t_pd = 1 t_rst = 1
+.param t_pd = 1 t_rst = 1 t_rst_again = 10
 .include harness.sp
 
 * quiet input at VCM

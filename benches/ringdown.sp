@@ -5,12 +5,20 @@ benpnp ring-down at two impulse amplitudes
 * Reset ends once the bias has settled, about 0.4 us after PD release at slow;
 * the wakeup deck keeps the sequencer's 16 clocks of reset.
 .param t_pd = 20n t_rst = 450.3n
-.param t_impulse = 705n impulse = 0.25
+* The small ring comes first, so what RST leaves of it is 25 times smaller,
+* relative to the large ring, than the other way round.
+.param t_small = 505n impulse_small = 0.05
+.param t_rst_again = 1550.3n
+.param t_large = 1705n impulse_large = 0.25
 .include harness.sp
 
-* one-sample differential impulse, sampled at the end of the sample starting at 700 ns
-vinp inp_source 0 pulse({vdd/2} {vdd/2 + impulse/2} {t_impulse} 100p 100p {25n - 100p} 1)
-vinn inn_source 0 pulse({vdd/2} {vdd/2 - impulse/2} {t_impulse} 100p 100p {25n - 100p} 1)
+* one-sample differential impulses, each sampled at the end of its sample
+vinp inp_source 0 pwl(0 {vdd/2}
++ {t_small} {vdd/2} {t_small + 100p} {vdd/2 + impulse_small/2} {t_small + 25n} {vdd/2 + impulse_small/2} {t_small + 25.1n} {vdd/2}
++ {t_large} {vdd/2} {t_large + 100p} {vdd/2 + impulse_large/2} {t_large + 25n} {vdd/2 + impulse_large/2} {t_large + 25.1n} {vdd/2})
+vinn inn_source 0 pwl(0 {vdd/2}
++ {t_small} {vdd/2} {t_small + 100p} {vdd/2 - impulse_small/2} {t_small + 25n} {vdd/2 - impulse_small/2} {t_small + 25.1n} {vdd/2}
++ {t_large} {vdd/2} {t_large + 100p} {vdd/2 - impulse_large/2} {t_large + 25n} {vdd/2 - impulse_large/2} {t_large + 25.1n} {vdd/2})
 rinp inp_source inp 50
 rinn inn_source inn 50
 
@@ -18,21 +26,13 @@ rinn inn_source inn 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(inp) v(inn) v(outp) v(outn)
+save v(clk) v(inp) v(inn) v(outp) v(outn) v(rst)
 
-* 50 % of full scale
-alterparam impulse = 0.25
-reset
 * Start from zero, a supply ramp through the pin resistance, because the
 * operating point of the powered-down macro does not converge at slow.
-* End after 38 ring samples, which fit d as closely as 55 did.
-tran 0.5n 1.75u 0 0.1n uic
-wrdata ringdown_large.txt v(clk) v(inp) v(inn) v(outp) v(outn)
-
-* 10 % of full scale
-alterparam impulse = 0.05
-reset
-tran 0.5n 1.75u 0 0.1n uic
-wrdata ringdown_small.txt v(clk) v(inp) v(inn) v(outp) v(outn)
+* Each ring lasts 37 samples after the impulse, which fit d as closely as 55 did.
+tran 0.5n 2.75u 0 0.1n uic
+rusage all
+wrdata ringdown.txt v(clk) v(inp) v(inn) v(outp) v(outn) v(rst)
 .endc
 .end

@@ -3,7 +3,7 @@ benpnp Newton-stop stress
 * limit for 10 us; it must run through.
 
 .param vdd_tone = 0 tone_hz = 10.078125meg vref_dac = {vref}
-.param t_pd = 110n t_rst = 900.3n
+.param t_pd = 110n t_rst = 900.3n t_rst_again = 10
 .param amplitude = {vref/4}
 .include harness.sp
 

@@ -5,7 +5,7 @@ benpnp supply rejection of the resonator output
 .param vdd_tone = 0 tone_hz = 10.078125meg vref_dac = 0
 * Reset ends once the bias has settled, about 0.4 us after PD release at slow;
 * the wakeup deck keeps the sequencer's 16 clocks of reset.
-.param t_pd = 20n t_rst = 450.3n
+.param t_pd = 20n t_rst = 450.3n t_rst_again = 10
 .param input_tone = 5m
 .include harness.sp
 

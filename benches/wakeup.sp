@@ -4,7 +4,7 @@ benpnp wake-up from power-down
 * so a start with the CMFB node off its level repeats this record (R15).
 
 .param vdd_tone = 0 tone_hz = 10.078125meg vref_dac = {vref}
-.param t_pd = 20n t_rst = {t_pd + 790.3n}
+.param t_pd = 20n t_rst = {t_pd + 790.3n} t_rst_again = 10
 .include harness.sp
 
 * quiet input at VCM

@@ -47,19 +47,32 @@ def _impulse_start(u):
     return int(np.nonzero(np.abs(u) > peak / 2)[0][-1])
 
 
+def _reset_releases(rst, vdd):
+    """(start, stop) index pairs of the runs of samples with RST low."""
+    low = np.concatenate([[False], rst < vdd / 2, [False]]).astype(int)
+    change = np.diff(low)
+    return list(zip(np.nonzero(change == 1)[0], np.nonzero(change == -1)[0]))
+
+
 def ringdown(folder):
-    """d and f0 at the large impulse, d and f0 at the small one."""
-    names = {"large": "", "small": "_small"}
-    for run, suffix in names.items():
-        path = os.path.join(folder, f"ringdown_{run}.txt")
-        _, rate, values = _samples(path, ["v(inp)", "v(inn)", "v(outp)", "v(outn)"])
-        u = values["v(inp)"] - values["v(inn)"]
-        y = values["v(outp)"] - values["v(outn)"]
-        first = _impulse_start(u) + 4
-        d, f0, _ = fit_ringdown(y[first:], rate)
+    """d and f0 of the small ring, then of the large ring after RST clears the core."""
+    path = os.path.join(folder, "ringdown.txt")
+    _, rate, values = _samples(path, ["v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(rst)"])
+    u = values["v(inp)"] - values["v(inn)"]
+    y = values["v(outp)"] - values["v(outn)"]
+    records = _reset_releases(values["v(rst)"], values["vdd"])
+    if len(records) != 2:
+        raise WaveformError(f"{path}: {len(records)} records between resets, expected 2")
+    peaks = [np.max(np.abs(u[start:stop])) for start, stop in records]
+    if peaks[0] >= peaks[1]:
+        raise WaveformError(f"{path}: the first impulse is not the smaller one")
+
+    for suffix, (start, stop) in zip(("_small", ""), records):
+        first = start + _impulse_start(u[start:stop]) + 4
+        d, f0, _ = fit_ringdown(y[first:stop], rate)
         print(f"d{suffix} = {d:.6g}")
         print(f"f0{suffix}_mhz = {f0 / 1e6:.6g}")
-        print(f"ring_samples{suffix} = {len(y) - first}")
+        print(f"ring_samples{suffix} = {stop - first}")
 
 
 def supply(folder, settle):

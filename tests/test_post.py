@@ -34,13 +34,32 @@ def stage(tmp_path, **files):
 
 
 def test_ringdown_figures(tmp_path, capsys):
-    folder = stage(tmp_path, ringdown_large="ring_d004_f10.txt", ringdown_small="ring_d001_f1002.txt")
+    folder = stage(tmp_path, ringdown="ring_pair.txt")
     post.ringdown(folder)
     result = figures(capsys)
     assert result["d"] == pytest.approx(0.004, abs=5e-5)
     assert result["f0_mhz"] == pytest.approx(10.0, abs=1e-3)
     assert result["d_small"] == pytest.approx(0.001, abs=5e-5)
     assert result["f0_small_mhz"] == pytest.approx(10.02, abs=2e-3)
+    # the file's last sample has no clock edge after it
+    assert result["ring_samples_small"] == 206
+    assert result["ring_samples"] == 205
+
+
+def test_ringdown_large_ring_first_fails(tmp_path):
+    folder = stage(tmp_path, ringdown="ring_pair_swapped.txt")
+    with pytest.raises(WaveformError, match="not the smaller one"):
+        post.ringdown(folder)
+
+
+def test_ringdown_without_second_reset_fails(tmp_path):
+    lines = open(os.path.join(CASES, "ring_pair.txt")).read().splitlines()
+    header, rows = lines[0], [line.split() for line in lines[1:]]
+    for row in rows[len(rows) // 3:]:
+        row[-1] = "0"
+    (tmp_path / "ringdown.txt").write_text("\n".join([header] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(WaveformError, match="1 records between resets"):
+        post.ringdown(str(tmp_path))
 
 
 def test_supply_rejection(tmp_path, capsys):
@@ -132,10 +151,9 @@ def test_short_modulator_record_fails(tmp_path):
 
 
 def test_truncated_line_fails(tmp_path):
-    lines = open(os.path.join(CASES, "ring_d004_f10.txt")).read().splitlines()
+    lines = open(os.path.join(CASES, "ring_pair.txt")).read().splitlines()
     cut = " ".join(lines[-1].split()[:2])
-    (tmp_path / "ringdown_large.txt").write_text("\n".join(lines[:-1] + [cut]) + "\n")
-    shutil.copy(os.path.join(CASES, "ring_d001_f1002.txt"), tmp_path / "ringdown_small.txt")
+    (tmp_path / "ringdown.txt").write_text("\n".join(lines[:-1] + [cut]) + "\n")
     with pytest.raises(WaveformError, match="truncated or garbled"):
         post.ringdown(str(tmp_path))
 

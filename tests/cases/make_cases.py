@@ -69,6 +69,27 @@ def ringdown_case(name, d, f0_ratio, amplitude):
     })
 
 
+def ringdown_pair_case(name, small, large, record=220, reset=4):
+    """Small ring, RST for a few samples, then large ring, as the ring-down deck writes them."""
+    u, y, rst = [], [], []
+    for d, f0_ratio, amplitude in (small, large):
+        impulse_at = 10
+        segment_u = np.zeros(record)
+        segment_u[impulse_at] = amplitude
+        rst += [VDD] * reset + [0.0] * record
+        u += [0.0] * reset + list(segment_u)
+        y += [0.003] * reset + list(ring(record, d, f0_ratio, 0.5 * amplitude, 0.003, impulse_at))
+    samples = len(u)
+    time, clock, index = clock_time(samples)
+    u, y, rst = np.array(u), np.array(y), np.array(rst)
+    write(name, {
+        "time": time, "v(clk)": clock,
+        "v(inp)": VCM + held(time, index, u / 2, change=0.2e-9), "v(inn)": VCM - held(time, index, u / 2, change=0.2e-9),
+        "v(outp)": 0.55 + held(time, index, y / 2), "v(outn)": 0.55 - held(time, index, y / 2),
+        "v(rst)": held(time, index, rst, change=0.3e-9),
+    })
+
+
 def supply_case(name, stimulus, drive, gain, d):
     samples = 600
     time, clock, index = clock_time(samples)
@@ -136,6 +157,8 @@ def main():
     print("writing ring-down cases")
     ringdown_case("ring_d004_f10.txt", 0.004, 0.25, 0.25)
     ringdown_case("ring_d001_f1002.txt", 0.001, 10.02 / 40, 0.05)
+    ringdown_pair_case("ring_pair.txt", (0.001, 10.02 / 40, 0.05), (0.004, 0.25, 0.25))
+    ringdown_pair_case("ring_pair_swapped.txt", (0.004, 0.25, 0.25), (0.001, 10.02 / 40, 0.05))
     print("writing supply cases")
     supply_case("supply_input.txt", "input", 0.005, 20.0, 0.004)
     supply_case("supply_vdd.txt", "vdd", 0.01, 0.1, 0.004)
