@@ -64,15 +64,17 @@ class Row:
 
 
 def shared_source(pattern, source, drains, gates, dummy):
-    """One island of two-finger units that share their sources, with a dummy finger at each end."""
-    strips, fingers = [dummy, source], [dummy]
+    """One island of two-finger units that share their sources, with a dummy finger at each end if dummy names a net."""
+    strips, fingers = [source], []
     for device in pattern:
         fingers += [gates[device], gates[device]]
         strips += [drains[device], source]
-    return [(strips + [dummy], fingers + [dummy])]
+    if dummy is None:
+        return [(strips, fingers)]
+    return [([dummy] + strips + [dummy], [dummy] + fingers + [dummy])]
 
 
-def drain_outside(pattern, outers, inners, gate):
+def drain_outside(pattern, outers, inners, gate, dummies=True):
     """Islands of two-finger units with the source inside, one island per run of a device."""
     runs = []
     for device in pattern:
@@ -87,6 +89,9 @@ def drain_outside(pattern, outers, inners, gate):
             strips += [inners[device], outers[device]]
             fingers += [gate, gate]
         islands.append([strips, fingers])
+    if not dummies:
+        return [tuple(island) for island in islands]
+
     # dummy finger at each row end, all terminals on the end strip's net
     islands[0][0].insert(0, islands[0][0][0])
     islands[0][1].insert(0, islands[0][0][0])
@@ -111,35 +116,37 @@ rows = {
     "xmp_b": Row("xmp_b", "pmos", 15.0, 0.5,
                  shared_source(UNITS_P, "vdd", {"A": "foldp", "B": "foldn"}, {"A": "vbp", "B": "vbp"}, "vdd"),
                  {"vbp": "top"}, {"left": "bottom", "right": "bottom"}, None),
-    "xmpc": Row("xmpc", "pmos", 10.0, 0.5,
-                drain_outside("ABBAABBAABBA", {"A": "outp", "B": "outn"}, {"A": "foldp", "B": "foldn"}, "vbcp"),
+    "xmpc": Row("xmpc", "pmos", 15.0, 0.5,
+                drain_outside("ABBAABBA", {"A": "outp", "B": "outn"}, {"A": "foldp", "B": "foldn"}, "vbcp"),
                 {"vbcp": "top"}, {"left": "bottom", "right": "bottom"}, None),
-    "xm": Row("xm", "nmos", 5.0, 0.5,
-              shared_source("ABBAABBA", "tail", {"A": "foldp", "B": "foldn"}, {"A": "vgp", "B": "vgn"}, "tail"),
+    "xm": Row("xm", "nmos", 10.0, 0.5,
+              shared_source("ABBA", "tail", {"A": "foldp", "B": "foldn"}, {"A": "vgp", "B": "vgn"}, "tail"),
               {"vgp": "top", "vgn": "bottom"}, {"left": "bottom", "right": "top"}, None),
+    # The sink rows have no end dummies, because each device of a pair holds one row end in each of its two rows.
     "xmnc_a": Row("xmnc_a", "nmos", 3.0, 1.0,
-                  drain_outside("ABBAAB", {"A": "outp", "B": "outn"}, {"A": "sinkp", "B": "sinkn"}, "vbcn"),
+                  drain_outside("ABBAAB", {"A": "outp", "B": "outn"}, {"A": "sinkp", "B": "sinkn"}, "vbcn", False),
                   {"vbcn": "bottom"}, {"left": "top", "right": "top"}, None),
     "xmnc_b": Row("xmnc_b", "nmos", 3.0, 1.0,
-                  drain_outside("BAABBA", {"A": "outp", "B": "outn"}, {"A": "sinkp", "B": "sinkn"}, "vbcn"),
+                  drain_outside("BAABBA", {"A": "outp", "B": "outn"}, {"A": "sinkp", "B": "sinkn"}, "vbcn", False),
                   {"vbcn": "top"}, {"left": "bottom", "right": "bottom"}, None),
     "xmn_a": Row("xmn_a", "nmos", 2.0, 1.0,
-                 shared_source("ABBAAB", "vss", {"A": "sinkp", "B": "sinkn"}, {"A": "cmfb", "B": "cmfb"}, "vss"),
+                 shared_source("ABBAAB", "vss", {"A": "sinkp", "B": "sinkn"}, {"A": "cmfb", "B": "cmfb"}, None),
                  {"cmfb": "bottom"}, {"left": "top", "right": "top"}, None),
     "xmn_b": Row("xmn_b", "nmos", 2.0, 1.0,
-                 shared_source("BAABBA", "vss", {"A": "sinkp", "B": "sinkn"}, {"A": "cmfb", "B": "cmfb"}, "vss"),
+                 shared_source("BAABBA", "vss", {"A": "sinkp", "B": "sinkn"}, {"A": "cmfb", "B": "cmfb"}, None),
                  {"cmfb": "top"}, {"left": "bottom", "right": "bottom"}, None),
 }
+# tail rows, without dummies since the tail has no partner here
 for index, name in enumerate(["xmt_a", "xmt_b", "xmt_c", "xmt_d"]):
     side, other = ("bottom", "top") if index % 2 == 0 else ("top", "bottom")
     rows[name] = Row(name, "nmos", 4.0, 2.0,
-                     shared_source("AAAAA", "vss", {"A": "tail"}, {"A": "vbn"}, "vss"),
+                     shared_source("AAAAA", "vss", {"A": "tail"}, {"A": "vbn"}, None),
                      {"vbn": side}, {"left": other, "right": other}, None)
 
 # tracks over each row
 track_nets = {
     "xmp_a": (["foldp", "vdd", "foldn"], 0.6), "xmp_b": (["foldp", "vdd", "foldn"], 0.6),
-    "xmpc": (["outp", "foldp", "foldn", "outn"], 0.5), "xm": (["foldp", "tail", "foldn"], 0.5),
+    "xmpc": (["outp", "foldp", "foldn", "outn"], 0.6), "xm": (["foldp", "tail", "foldn"], 0.5),
     "xmnc_a": (["outp", "sinkp", "sinkn", "outn"], 0.4), "xmnc_b": (["outp", "sinkp", "sinkn", "outn"], 0.4),
     "xmn_a": (["sinkp", "vss", "sinkn"], 0.35), "xmn_b": (["sinkp", "vss", "sinkn"], 0.35),
 }
