@@ -108,16 +108,17 @@ def spread(row, nets, width):
 
 
 # rows, top to bottom
-UNITS_P = "ABBAABBAABBAABBA"
+# The top source rows have no end dummies, because xmp1 holds both ends of one row and xmp2 of the other.
 rows = {
     "xmp_a": Row("xmp_a", "pmos", 15.0, 0.5,
-                 shared_source(UNITS_P, "vdd", {"A": "foldp", "B": "foldn"}, {"A": "vbp", "B": "vbp"}, "vdd"),
+                 shared_source("ABBAABBAABBAABBA", "vdd", {"A": "foldp", "B": "foldn"}, {"A": "vbp", "B": "vbp"}, None),
                  {"vbp": "bottom"}, {"left": "top", "right": "top"}, None),
     "xmp_b": Row("xmp_b", "pmos", 15.0, 0.5,
-                 shared_source(UNITS_P, "vdd", {"A": "foldp", "B": "foldn"}, {"A": "vbp", "B": "vbp"}, "vdd"),
+                 shared_source("BAABBAABBAABBAAB", "vdd", {"A": "foldp", "B": "foldn"}, {"A": "vbp", "B": "vbp"}, None),
                  {"vbp": "top"}, {"left": "bottom", "right": "bottom"}, None),
+    # The cascode row ends on one unit of each side, so that its end dummies load outp and outn alike.
     "xmpc": Row("xmpc", "pmos", 15.0, 0.5,
-                drain_outside("ABBAABBA", {"A": "outp", "B": "outn"}, {"A": "foldp", "B": "foldn"}, "vbcp"),
+                drain_outside("ABBABAAB", {"A": "outp", "B": "outn"}, {"A": "foldp", "B": "foldn"}, "vbcp"),
                 {"vbcp": "top"}, {"left": "bottom", "right": "bottom"}, None),
     "xm": Row("xm", "nmos", 10.0, 0.5,
               shared_source("ABBA", "tail", {"A": "foldp", "B": "foldn"}, {"A": "vgp", "B": "vgn"}, "tail"),
