@@ -137,6 +137,7 @@ rows = {
                  shared_source("BAABBA", "vss", {"A": "sinkp", "B": "sinkn"}, {"A": "cmfb", "B": "cmfb"}, None),
                  {"cmfb": "top"}, {"left": "bottom", "right": "bottom"}, None),
 }
+
 # tail rows, without dummies since the tail has no partner here
 for index, name in enumerate(["xmt_a", "xmt_b", "xmt_c", "xmt_d"]):
     side, other = ("bottom", "top") if index % 2 == 0 else ("top", "bottom")
