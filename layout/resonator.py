@@ -21,16 +21,16 @@ CUT_RULES = {
 TRACK = 0.7
 TRACK_WIDTH = 0.26
 
-# array pitch, and the gap beside each column where its spine leaves the array
-PITCH_X = 12.6
-PITCH_Y = 9.6
+# unit pitch, unit and loss capacitor sides
+PITCH = 9.6
 UNIT = 8.1
-SPINE_X = 10.35
-SPINE_WIDTH = 1.64
-JOIN_OFFSET = 2.0
+LOSS = 3.66
+STRAP = 1.64
 
 BRANCHES = ["p0", "n0", "p1", "n1", "p2", "n2"]
-COLUMNS = ["p0", "n0", "p1", "n1", "p2", "n2", "n2", "p2", "n1", "p1", "n0", "p0"]
+# cluster columns whose top unit leads node A up to the sample and the feedback switch
+SAMPLE_EXIT = 1
+FEEDBACK_EXIT = 4
 
 
 def snap(value):
@@ -96,7 +96,7 @@ def boxes(cell, layer_pair):
 class Row:
     """A row of MOSFETs with source and drain tracks below and gate tracks above, on Metal2."""
 
-    def __init__(self, layout, name, devices, tie=None, body=None, order=(), gap=0.7):
+    def __init__(self, layout, name, devices, tie=None, body=None, order=(), gap=0.7, stubs=()):
         self.cell = layout.create_cell(name)
         self.tracks = {}
         self.pmos = any(device[1] == "pmos" for device in devices)
@@ -148,7 +148,15 @@ class Row:
             y = below[net]
             rect(cell, "Metal1", strip_x - 0.08, y, strip_x + 0.08, 0.1)
             stack(cell, strip_x, y, "Metal1", "Metal2")
+        self.strips = strips
         for net, y in below.items():
+            if net in stubs:
+                # short track under its own strips only, so that the net picks up no neighbours
+                xs = [strip_x for strip_x, strip_net in strips if strip_net == net]
+                hline(cell, "Metal2", min(xs), max(xs), y)
+                self.stubs = getattr(self, "stubs", {})
+                self.stubs[net] = (min(xs), y)
+                continue
             hline(cell, "Metal2", -0.3, self.width + 0.3, y)
             self.tracks.setdefault(net, []).append(y)
 
@@ -218,7 +226,7 @@ def mos(name, kind, w, l, ng, drain, gate, source):
 
 
 def switch_cell(layout):
-    """Bootstrapped node-A switch. Node A lands on TopMetal1 at (SPINE_X, 0); the cell grows upward."""
+    """Bootstrapped node-A switch. Node A lands on TopMetal1 at (a_x, 0); the outer nets leave at the top."""
     block = Block(layout, "resonator_switch")
     cell = block.cell
     nmos = Row(layout, "switch_nmos", [
@@ -229,7 +237,7 @@ def switch_cell(layout):
         mos("xm2", "nmos", 1, 0.13, 1, "ctrl", "drive", "bottom"),
         mos("xm6", "nmos", 6, 0.13, 1, "gate", "top", "stack"),
         mos("xm7", "nmos", 6, 0.13, 1, "stack", "vdd", "drive"),
-    ], tie="ptap1", body="vss", order=["sense", "bottom", "vss", "ctrl", "gate", "stack", "drive", "a"])
+    ], tie="ptap1", body="vss", order=["a", "sense", "bottom", "vss", "ctrl", "gate", "stack", "drive"], stubs=["a"])
     pmos = Row(layout, "switch_pmos", [
         mos("xm1", "pmos", 1, 0.13, 1, "top", "gate", "vdd"),
         mos("xm8", "pmos", 0.8, 0.13, 1, "gate", "ctrl", "top"),
@@ -244,10 +252,11 @@ def switch_cell(layout):
     pmos_x = row_x + 2.0
     low_p, high_p = block.add(pmos, pmos_x, pmos_base)
 
-    # node A up to TopMetal1
-    a_y = min(value[0] for value in block.tracks["a"])
-    stack(cell, SPINE_X, a_y, "Metal2", "TopMetal1")
-    vline(cell, "TopMetal1", SPINE_X, 0.0, a_y, SPINE_WIDTH)
+    # node A up to TopMetal1 beside the drain of xs
+    a_x, a_y = nmos.stubs["a"]
+    block.a_x, a_y = row_x + a_x, base + a_y
+    stack(cell, block.a_x, a_y, "Metal2", "TopMetal1")
+    vline(cell, "TopMetal1", block.a_x, 0.0, a_y, STRAP)
 
     # boost capacitor above the rows
     cap = kit.pcell(layout, "cmim", w="18.2u", l="18.2u")
@@ -260,9 +269,9 @@ def switch_cell(layout):
     nets = ["gate", "ctrl", "stack", "bottom", "top", "sense", "drive", "clear", "vdd", "vss"]
     island_y = cap_y + 2.0
     bottom_y = cap_y + 4.0
-    columns = block.verticals(nets, x0, extend={
-        "sense": [0.0], "drive": [0.0], "clear": [0.0], "vdd": [0.0], "vss": [0.0],
-        "top": [island_y], "bottom": [bottom_y]})
+    height = top_of_cap + 0.6
+    outer = {net: [0.0, height] for net in ["sense", "drive", "clear", "vdd", "vss"]}
+    columns = block.verticals(nets, x0, extend=dict(outer, top=[island_y], bottom=[bottom_y]))
 
     # bottom plate down to its vertical
     plate_x = cap_x + 18.2 - 1.0
@@ -270,15 +279,15 @@ def switch_cell(layout):
     stack(cell, columns["bottom"], bottom_y, "Metal3", "Metal4")
     stack(cell, plate_x, bottom_y, "Metal4", "Metal5")
 
-    # top plate through an island on Metal5
-    island_x = cap_x + 18.2 + 0.6 + 0.3 + 0.6
-    island_x = max(island_x, columns["top"] + 0.4)
-    stack(cell, island_x, island_y, "Metal3", "TopMetal1")
-    if abs(island_x - columns["top"]) > 0.01:
-        hline(cell, "Metal3", columns["top"], island_x, island_y)
+    # Take the top plate over the outer verticals on Metal4 to an island right of them,
+    # because those verticals run up through the cell.
+    island_x = columns["vss"] + 1.2
+    stack(cell, columns["top"], island_y, "Metal3", "Metal4")
+    hline(cell, "Metal4", columns["top"], island_x, island_y)
+    stack(cell, island_x, island_y, "Metal4", "TopMetal1")
     rect(cell, "TopMetal1", cap_x + 17.0, island_y - 0.82, island_x + 0.82, island_y + 0.82)
     block.columns = columns
-    block.height = top_of_cap + 0.6
+    block.height = height
     return block
 
 
@@ -348,185 +357,150 @@ def build():
     spread = {net: spread_x0 + TRACK * index for index, net in enumerate(spread_nets)}
     channel_right = channel[channel_nets[-1]] + 1.5
 
-    # array origin
-    array_x0 = channel_right + 6.0 + PITCH_X
-    # Leave a dummy column between the two halves, so that the n2 columns have a
-    # neighbour of the same kind as every other column.
-    column_x = {c: array_x0 + (c + (c >= 6)) * PITCH_X for c in range(-1, 13)}
-    middle_x = array_x0 + 6 * PITCH_X
+    # Give every cluster of five columns a dummy column on each side. The ring columns and
+    # the separations between clusters are then drawn alike.
+    columns = 6 * len(BRANCHES) + 1
+    array_x0 = channel_right + 6.0
+    column_x = {k: array_x0 + k * PITCH for k in range(columns)}
+    dummy_columns = [k for k in range(columns) if k % 6 == 0]
+    cluster_x = {branch: column_x[6 * index + 1] for index, branch in enumerate(BRANCHES)}
 
-    # vertical plan from the bottom
-    def band(low, names):
-        return {name: low + 0.7 + TRACK * 1.4 * index for index, name in enumerate(names)}
-
-    bottom_switch_top = switch.height
-    bottom_band_low = bottom_switch_top + 1.0
-    bottom_band = band(bottom_band_low, ["drive01", "drive11", "drive21", "a01", "a11", "a21",
-                                         "f0b", "f1b", "f2b", "vgp", "vgn", "vdd", "vss", "outp", "outn"])
-    bottom_band_high = bottom_band_low + TRACK * 1.4 * len(bottom_band)
-    cl_y = bottom_band_high + 3.0
-    array_y0 = cl_y + 5.0 + PITCH_Y
-    row_y = {r: array_y0 + r * PITCH_Y for r in range(-1, 6)}
-    array_top = row_y[5] + UNIT + 0.6
-    top_band_low = array_top + 3.0
-    top_band = band(top_band_low, ["vss", "vdd", "outp", "outn", "s0b", "s1b", "s2b", "a00", "a10", "a20",
-                                   "drive00", "drive10", "drive20"])
-    top_band_high = top_band_low + TRACK * 1.4 * len(top_band)
-    top_switch_y = top_band_high + 1.0
-
-    # Lay the joins over rows 0 to 3, two to a row at the same place in every row, so that each
-    # join crosses the same plates and has one near and one far neighbour. Grounded lines end the set.
-    join_levels = [row_y[r] + UNIT / 2 + side * JOIN_OFFSET for r in range(4) for side in (-1, 1)]
-    shield_levels = [join_levels[0], join_levels[-1]]
-    join_levels = join_levels[1:-1]
+    # rows: a dummy row, the two rows of each cluster, a dummy row
+    row_y = {r: 4.0 + (r + 1) * PITCH for r in range(-1, 3)}
+    switch_y = row_y[2] + UNIT + 1.0
+    band_low = switch_y + switch.height + 1.0
+    band_nets = ["vss", "vdd", "outp", "outn", "vgp", "vgn", "s0b", "s1b", "s2b", "f0b", "f1b", "f2b",
+                 "a00", "a01", "a10", "a11", "a20", "a21",
+                 "drive00", "drive01", "drive10", "drive11", "drive20", "drive21"]
+    band = {net: band_low + 0.7 + TRACK * 1.4 * index for index, net in enumerate(band_nets)}
+    band_high = band_low + TRACK * 1.4 * len(band_nets)
 
     # unit array with a ring of dummies
-    print(f"array: 12 columns of 5 units, {len(column_x) + 1} columns with the dummies")
+    print(f"array: {len(BRANCHES)} clusters of 10 units, {columns} x 4 sites with the dummies")
     unit = kit.pcell(layout, "cmim", w=f"{UNIT}u", l=f"{UNIT}u")
-    for x in list(column_x.values()) + [middle_x]:
-        for r in range(-1, 6):
-            kit.place(top, unit, x, row_y[r])
+    exits = {6 * index + 1 + offset for index in range(len(BRANCHES)) for offset in (SAMPLE_EXIT, FEEDBACK_EXIT)}
+    loss_sites = [6 * index + 1 + SAMPLE_EXIT for index in range(len(BRANCHES))]
+    for k in range(columns):
+        for r in range(-1, 3):
+            if r == 2 and k in exits:
+                continue
+            kit.place(top, unit, column_x[k], row_y[r])
 
-    def plate_of(c, r):
-        branch = COLUMNS[c]
-        even = c % 2 == 0
-        sample = (r % 2 == 0) == even
-        return branch, "bs" if sample else "bd"
-
-    # dummies: top plate to own bottom plate, bottom plates joined on Metal5
-    dummy_sites = [(c, r) for c in range(-1, 13) for r in range(-1, 6) if c in (-1, 12) or r in (-1, 5)]
-    dummy_sites += [("middle", r) for r in (-1, 5)]
-    for c, r in dummy_sites:
-        x, y = column_x.get(c, middle_x), row_y[r]
-        outward = -1 if r == -1 else 1
-        if r in (-1, 5):
+    # dummies in the ring rows: top plate to own bottom plate beyond the row
+    for k in range(columns):
+        for r, outward in ((-1, -1), (2, 1)):
+            if r == 2 and k in exits:
+                continue
+            x, y = column_x[k], row_y[r]
             via_y = y + UNIT / 2 + outward * (UNIT / 2 + 1.3)
             rect(top, "Metal5", x - 0.6, via_y - 0.9, x + UNIT + 0.6, via_y + 0.9)
             rect(top, "TopMetal1", x + 2.0, y + UNIT / 2, x + UNIT - 2.0, via_y + outward * 0.82)
             stack(top, x + UNIT / 2, via_y, "Metal5", "TopMetal1")
-        else:
-            via_x = x + UNIT / 2 + (-1 if c == -1 else 1) * (UNIT / 2 + 1.3)
-            rect(top, "Metal5", via_x - 0.9, y - 0.6, via_x + 0.9, y + UNIT + 0.6)
-            rect(top, "TopMetal1", x + UNIT / 2, y + 2.0, via_x + (-1 if c == -1 else 1) * 0.82, y + UNIT - 2.0)
-            stack(top, via_x, y + UNIT / 2, "Metal5", "TopMetal1")
-    for r in (-1, 5):
-        rect(top, "Metal5", column_x[-1], row_y[r] + 2.0, column_x[12] + UNIT, row_y[r] + UNIT - 2.0)
-    for c in (-1, 12):
-        rect(top, "Metal5", column_x[c] + 2.0, row_y[-1], column_x[c] + UNIT - 2.0, row_y[5] + UNIT)
 
-    # Join the top plates of the middle column through the ring rows, and draw the same line over
-    # the side columns, so that the outer and the inner columns face the same dummies.
-    rect(top, "Metal5", middle_x + 2.0, row_y[-1], middle_x + UNIT - 2.0, row_y[5] + UNIT)
-    for x in (column_x[-1], middle_x, column_x[12]):
-        vline(top, "TopMetal1", x + UNIT / 2, row_y[-1] + UNIT / 2, row_y[5] + UNIT / 2, SPINE_WIDTH)
+    # Join the ring rows' bottom plates on Metal5. The top row's line stops short of each
+    # loss capacitor, whose bottom plate is on out.
+    left, right = column_x[0], column_x[columns - 1] + UNIT
+    rect(top, "Metal5", left, row_y[-1] + 2.0, right, row_y[-1] + UNIT - 2.0)
+    starts = [left] + [column_x[k] + UNIT + 0.3 for k in loss_sites]
+    ends = [column_x[k] - 0.3 for k in loss_sites] + [right]
+    for start, end in zip(starts, ends):
+        rect(top, "Metal5", start, row_y[2] + 2.0, end, row_y[2] + UNIT - 2.0)
 
-    # node-A spines
-    print("node A: spines, joins and loss capacitors")
-    # Run each spine over its own column, where its field ends on the column's bottom plates
-    # and not on the substrate. It steps into the gap beside the column only to pass the dummies,
-    # upward to the sample switch from the even columns and downward to the loss capacitor and
-    # the feedback switch from the odd ones.
-    for c in range(12):
-        x = column_x[c] + SPINE_X
-        center = column_x[c] + UNIT / 2
-        first, last = row_y[0] + UNIT / 2, row_y[4] + UNIT / 2
-        vline(top, "TopMetal1", center, first, last, SPINE_WIDTH)
-        exit_row, end = (4, top_switch_y) if c % 2 == 0 else (0, bottom_switch_top)
-        exit_y = row_y[exit_row] + UNIT / 2
-        rect(top, "TopMetal1", center, row_y[exit_row] + 2.0, x + SPINE_WIDTH / 2, row_y[exit_row] + UNIT - 2.0)
-        vline(top, "TopMetal1", x, exit_y, end, SPINE_WIDTH)
+    # dummy columns: plates joined through the column, so that every cluster has grounded sides
+    for k in dummy_columns:
+        x = column_x[k]
+        rect(top, "Metal5", x + 2.0, row_y[-1], x + UNIT - 2.0, row_y[2] + UNIT)
+        vline(top, "TopMetal1", x + UNIT / 2, row_y[-1] + UNIT / 2, row_y[2] + UNIT / 2, STRAP)
 
-    # joins of the two columns of each branch on TopMetal2
-    # Carry every join over the whole width of the outer columns, so that p0 is crossed like the rest.
-    join_left, join_right = column_x[0] - 1.0, column_x[11] + UNIT + 1.0
-    for level, branch in zip(join_levels, BRANCHES):
-        hline(top, "TopMetal2", join_left, join_right, level, 2.0)
-        for c in (COLUMNS.index(branch), 11 - COLUMNS.index(branch)):
-            stack(top, column_x[c] + UNIT / 2, level, "TopMetal1", "TopMetal2")
-    for level in shield_levels:
-        hline(top, "TopMetal2", join_left, join_right, level, 2.0)
-        stack(top, middle_x + UNIT / 2, level, "TopMetal1", "TopMetal2")
+    # node A of each cluster
+    print("node A: straps, exits and loss capacitors")
+    small = kit.pcell(layout, "cmim", w=f"{LOSS}u", l=f"{LOSS}u")
+    for branch, x0 in cluster_x.items():
+        for r in (0, 1):
+            hline(top, "TopMetal1", x0 + UNIT / 2, x0 + 4 * PITCH + UNIT / 2, row_y[r] + UNIT / 2, STRAP)
+        vline(top, "TopMetal1", x0 + 2 * PITCH + UNIT / 2, row_y[0] + UNIT / 2, row_y[1] + UNIT / 2, STRAP)
 
-    # loss capacitors on the odd spines below the array, plates to out on the bottom band
-    small = kit.pcell(layout, "cmim", w="2.26u", l="2.26u")
-    for c in range(1, 12, 2):
-        x = column_x[c] + SPINE_X
-        kit.place(top, small, x - 1.13, cl_y - 1.13)
-        rect(top, "TopMetal1", x - 0.82, cl_y - 0.82, x + 0.82, cl_y + 0.82)
-        out = "outp" if COLUMNS[c].startswith("p") else "outn"
-        plate_x = x - 1.13 - 0.6 + 0.45
-        stack(top, plate_x, cl_y, "Metal3", "Metal5")
-        vline(top, "Metal3", plate_x, cl_y, bottom_band[out])
-        stack(top, plate_x, bottom_band[out], "Metal3", "Metal4")
+        # exits through the top dummy row to the switches
+        for offset in (SAMPLE_EXIT, FEEDBACK_EXIT):
+            x = x0 + offset * PITCH + UNIT / 2
+            vline(top, "TopMetal1", x, row_y[1] + UNIT / 2, switch_y, STRAP)
 
-    # bottom-plate lines under each column and the bus under the bottom dummy row
+        # loss capacitor on the sample exit, far plate to the sample switch's sense vertical
+        x = x0 + SAMPLE_EXIT * PITCH + UNIT / 2
+        y = row_y[2] + UNIT / 2
+        kit.place(top, small, x - LOSS / 2, y - LOSS / 2)
+        plate_x = x - LOSS / 2 - 0.6 + 0.45
+        sense_x = x - switch.a_x + switch.columns["sense"]
+        stack(top, plate_x, y, "Metal3", "Metal5")
+        hline(top, "Metal3", plate_x, sense_x, y)
+        vline(top, "Metal3", sense_x, y, switch_y)
+
+    # bottom-plate lines under each cluster column and the bus under the bottom dummy row
     bus_y = {net: row_y[-1] + 0.9 + TRACK * index for index, net in enumerate(spread_nets)}
-    for c in range(12):
-        branch = COLUMNS[c]
-        lines = {"bs": column_x[c] + 2.2, "bd": column_x[c] + UNIT - 2.2}
-        for plate, x in lines.items():
-            net = f"{branch}_{plate}"
-            vline(top, "Metal4", x, bus_y[net], row_y[4] + UNIT / 2, 0.5)
-            stack(top, x, bus_y[net], "Metal3", "Metal4")
-        for r in range(5):
-            plate = plate_of(c, r)[1]
-            stack(top, lines[plate], row_y[r] + UNIT / 2, "Metal4", "Metal5", count=2)
-    bus_left = column_x[-1] - 1.5
+    for branch, x0 in cluster_x.items():
+        for c in range(5):
+            x = x0 + c * PITCH
+            lines = {"bs": x + 2.2, "bd": x + UNIT - 2.2}
+            for plate, line_x in lines.items():
+                net = f"{branch}_{plate}"
+                vline(top, "Metal4", line_x, bus_y[net], row_y[1] + UNIT / 2, 0.5)
+                stack(top, line_x, bus_y[net], "Metal3", "Metal4")
+
+            # Cs and Cd alternate along each row and up each column
+            for r in (0, 1):
+                plate = "bs" if (c + r) % 2 == 1 else "bd"
+                stack(top, lines[plate], row_y[r] + UNIT / 2, "Metal4", "Metal5", count=2)
+    bus_left = column_x[0] - 1.5
     for net, y in bus_y.items():
-        hline(top, "Metal3", bus_left, column_x[11] + UNIT, y)
+        hline(top, "Metal3", bus_left, column_x[columns - 2] + UNIT, y)
         stack(top, bus_left, y, "Metal3", "Metal4")
         hline(top, "Metal4", spread[net], bus_left, y)
         stack(top, spread[net], y, "Metal3", "Metal4")
 
-    # dummy ring to vss
-    ring_y = row_y[2] + UNIT / 2
-    ring_x = column_x[-1] + UNIT / 2
+    # dummies to vss
+    ring_x, ring_y = column_x[0] + UNIT / 2, row_y[0] + UNIT / 2
     stack(top, ring_x, ring_y, "Metal4", "Metal5", count=2)
     hline(top, "Metal4", vss_x, ring_x, ring_y, 0.5)
     stack(top, vss_x, ring_y, "Metal3", "Metal4")
 
-    # switch rows: node-A switches above the even columns and below the odd ones
-    for j in range(6):
-        even, odd = 2 * j, 2 * j + 1
-        for c, y, flip, table in ((even, top_switch_y, False, top_band), (odd, bottom_switch_top, True, bottom_band)):
-            branch = COLUMNS[c]
-            path = branch[1]
-            x = column_x[c]
-            kit.place(top, switch.cell, x, y, 0, flip)
-            if not flip:
-                nets = {"sense": "outp" if branch[0] == "p" else "outn", "drive": f"drive{path}0",
-                        "clear": f"s{path}b", "vdd": "vdd", "vss": "vss"}
-            else:
-                nets = {"sense": "vgp" if branch[0] == "p" else "vgn", "drive": f"drive{path}1",
-                        "clear": f"f{path}b", "vdd": "vdd", "vss": "vss"}
-            for local, net in nets.items():
+    # node-A switches above each cluster, outer nets up to the band
+    print("switches, drives and band")
+    for branch, x0 in cluster_x.items():
+        side, path = branch[0], branch[1]
+        roles = (
+            (SAMPLE_EXIT, {"sense": "outp" if side == "p" else "outn", "drive": f"drive{path}0", "clear": f"s{path}b"}),
+            (FEEDBACK_EXIT, {"sense": "vgp" if side == "p" else "vgn", "drive": f"drive{path}1", "clear": f"f{path}b"}),
+        )
+        for offset, nets in roles:
+            x = x0 + offset * PITCH + UNIT / 2 - switch.a_x
+            kit.place(top, switch.cell, x, switch_y)
+            for local, net in dict(nets, vdd="vdd", vss="vss").items():
                 column = x + switch.columns[local]
-                target = table[net]
-                vline(top, "Metal3", column, y, target)
-                stack(top, column, target, "Metal3", "Metal4")
+                vline(top, "Metal3", column, switch_y + switch.height, band[net])
+                stack(top, column, band[net], "Metal3", "Metal4")
 
-    # A-phase drives at the right end of the switch rows
-    for index, path in enumerate("012"):
-        for y, flip, table, phase, clear in ((top_switch_y, False, top_band, "0", f"s{path}b"),
-                                            (bottom_switch_top, True, bottom_band, "1", f"f{path}b")):
-            x = column_x[12] + PITCH_X + index * (drive.width + 2.0)
-            kit.place(top, drive.cell, x, y, 0, flip)
-            nets = {"on": f"a{path}{phase}", "clear": clear, "drive": f"drive{path}{phase}", "vdd": "vdd", "vss": "vss"}
-            for local, net in nets.items():
-                column = x + drive.columns[local]
-                vline(top, "Metal3", column, y, table[net])
-                stack(top, column, table[net], "Metal3", "Metal4")
-    band_right = column_x[12] + PITCH_X + 3 * (drive.width + 2.0)
+    # A-phase drives right of the array, upside down under the band
+    drive_y = band_low - 1.0
+    drive_x0 = column_x[columns - 1] + UNIT + 6.0
+    for index, (path, phase) in enumerate((p, ph) for p in "012" for ph in "01"):
+        x = drive_x0 + index * (drive.width + 2.0)
+        kit.place(top, drive.cell, x, drive_y, 0, True)
+        clear = f"s{path}b" if phase == "0" else f"f{path}b"
+        nets = {"on": f"a{path}{phase}", "clear": clear, "drive": f"drive{path}{phase}", "vdd": "vdd", "vss": "vss"}
+        for local, net in nets.items():
+            column = x + drive.columns[local]
+            vline(top, "Metal3", column, drive_y, band[net])
+            stack(top, column, band[net], "Metal3", "Metal4")
+    band_right = drive_x0 + 6 * (drive.width + 2.0)
 
-    # bands to the channel
-    for table in (top_band, bottom_band):
-        for net, y in table.items():
-            width = 0.6 if net in ("vdd", "vss") else TRACK_WIDTH
-            if net.startswith("drive"):
-                hline(top, "Metal4", column_x[0], band_right, y, width)
-                continue
-            hline(top, "Metal4", channel[net], band_right, y, width)
-            stack(top, channel[net], y, "Metal3", "Metal4")
+    # band to the channel
+    for net, y in band.items():
+        width = 0.6 if net in ("vdd", "vss") else TRACK_WIDTH
+        if net.startswith("drive"):
+            hline(top, "Metal4", column_x[0], band_right, y, width)
+            continue
+        hline(top, "Metal4", channel[net], band_right, y, width)
+        stack(top, channel[net], y, "Metal3", "Metal4")
 
     # transmission-gate groups, one per branch, and the reset gate
     print("bottom-plate switches and ports")
@@ -561,7 +535,7 @@ def build():
     tg_top = y
 
     # channel lines and ports
-    height = max(top_switch_y + switch.height, tg_top) + 1.0
+    height = max(band_high, tg_top) + 1.0
     for net, x in channel.items():
         width = 2.0 if net in ("vdd", "vss") else TRACK_WIDTH
         vline(top, "Metal3", x, 0.0, height, width)
