@@ -148,13 +148,12 @@ class Row:
             y = below[net]
             rect(cell, "Metal1", strip_x - 0.08, y, strip_x + 0.08, 0.1)
             stack(cell, strip_x, y, "Metal1", "Metal2")
-        self.strips = strips
+        # A stub net gets a track only under its own strips, so that it runs beside no other net.
+        self.stubs = {}
         for net, y in below.items():
             if net in stubs:
-                # short track under its own strips only, so that the net picks up no neighbours
                 xs = [strip_x for strip_x, strip_net in strips if strip_net == net]
                 hline(cell, "Metal2", min(xs), max(xs), y)
-                self.stubs = getattr(self, "stubs", {})
                 self.stubs[net] = (min(xs), y)
                 continue
             hline(cell, "Metal2", -0.3, self.width + 0.3, y)
@@ -244,7 +243,7 @@ def switch_cell(layout):
         mos("xm5", "pmos", 0.3, 0.13, 1, "ctrl", "gate", "top"),
     ], tie="ntap1", body="top")
 
-    # rows, the node-A track lowest
+    # rows, the node-A stub next to the devices
     row_x = 1.0
     base = -nmos.low + 1.2
     low, high = block.add(nmos, row_x, base)
