@@ -335,26 +335,51 @@ def build():
     layout, top = kit.new_layout("resonator")
     switch = switch_cell(layout)
     drive = drive_cell(layout)
+    paths = "012"
 
     # routing channel nets, from left to right
     clocks = []
-    for path in range(3):
+    for path in paths:
         clocks += [f"f{path}", f"f{path}b", f"s{path}", f"s{path}b", f"a{path}0", f"a{path}1",
                    f"dp{path}", f"dp{path}b", f"dn{path}", f"dn{path}b", f"z{path}", f"z{path}b"]
     channel_nets = ["inp", "inn", "vgp", "vgn", "outp", "outn", "refp", "refn", "vcm"] + clocks + ["rst", "rstb"]
 
-    # transmission-gate stack on the left
+    # reset gate on the left, then the channel
     tg_width = 16.0
-    spread_x0 = tg_width + 1.0
-    spread_nets = [f"{branch}_{plate}" for branch in BRANCHES for plate in ("bs", "bd")]
-    channel_x0 = spread_x0 + TRACK * len(spread_nets) + 1.0
-    vss_x = channel_x0 + 0.8
+    vss_x = tg_width + 1.8
     vdd_x = vss_x + 2.4
     channel = {"vss": vss_x, "vdd": vdd_x}
     for index, net in enumerate(channel_nets):
         channel[net] = vdd_x + 1.6 + TRACK * index
-    spread = {net: spread_x0 + TRACK * index for index, net in enumerate(spread_nets)}
     channel_right = channel[channel_nets[-1]] + 1.5
+
+    # bottom-plate switches of each branch, below its own cluster
+    print("bottom-plate switches")
+    groups = {}
+    for branch in BRANCHES:
+        side, path = branch[0], branch[1]
+        out = "outp" if side == "p" else "outn"
+        inp = "inn" if side == "p" else "inp"
+        refd, refu = ("refp", "refn") if side == "p" else ("refn", "refp")
+        gates = [
+            ("fs", "bs", out, f"f{path}", f"f{path}b", 7, 2),
+            ("fd", "bd", out, f"f{path}", f"f{path}b", 7, 2),
+            ("ss", "bs", inp, f"s{path}", f"s{path}b", 3, 1),
+            ("z", "bd", "vcm", f"z{path}", f"z{path}b", 4, 1),
+            ("dp", "bd", refd, f"dp{path}", f"dp{path}b", 7, 2),
+            ("dn", "bd", refu, f"dn{path}", f"dn{path}b", 7, 2),
+        ]
+        groups[branch] = gate_group(layout, "tg_" + branch, gates, tg_width)
+    group_height = max(height for _, _, height in groups.values())
+
+    # bottom band: the nets of the bottom-plate switches, one path's clocks together
+    bottom_nets = ["vss", "vdd", "inp", "inn", "outp", "outn", "refp", "refn", "vcm"]
+    for path in paths:
+        bottom_nets += [f"f{path}", f"f{path}b", f"s{path}", f"s{path}b", f"z{path}", f"z{path}b",
+                        f"dp{path}", f"dp{path}b", f"dn{path}", f"dn{path}b"]
+    bottom_band = {net: 1.0 + TRACK * 1.4 * index for index, net in enumerate(bottom_nets)}
+    group_y = max(bottom_band.values()) + 2.0
+    row_y = {r: group_y + group_height + 4.0 + (r + 1) * PITCH for r in range(-1, 3)}
 
     # Give every cluster of five columns a dummy column on each side. The ring columns and
     # the separations between clusters are then drawn alike.
@@ -364,14 +389,14 @@ def build():
     dummy_columns = [k for k in range(columns) if k % 6 == 0]
     cluster_x = {branch: column_x[6 * index + 1] for index, branch in enumerate(BRANCHES)}
 
-    # rows: a dummy row, the two rows of each cluster, a dummy row
-    row_y = {r: 4.0 + (r + 1) * PITCH for r in range(-1, 3)}
+    # top band above the switches, with one level for the drive of each phase
     switch_y = row_y[2] + UNIT + 1.0
     band_low = switch_y + switch.height + 1.0
     band_nets = ["vss", "vdd", "outp", "outn", "vgp", "vgn", "s0b", "s1b", "s2b", "f0b", "f1b", "f2b",
-                 "a00", "a01", "a10", "a11", "a20", "a21",
-                 "drive00", "drive01", "drive10", "drive11", "drive20", "drive21"]
+                 "a00", "a01", "a10", "a11", "a20", "a21", "shield0", "drive0", "shield1", "drive1"]
     band = {net: band_low + 0.7 + TRACK * 1.4 * index for index, net in enumerate(band_nets)}
+    for path in paths:
+        band[f"drive{path}0"], band[f"drive{path}1"] = band["drive0"], band["drive1"]
     band_high = band_low + TRACK * 1.4 * len(band_nets)
 
     # unit array with a ring of dummies
@@ -434,27 +459,42 @@ def build():
         hline(top, "Metal3", plate_x, sense_x, y)
         vline(top, "Metal3", sense_x, y, switch_y)
 
-    # bottom-plate lines under each cluster column and the bus under the bottom dummy row
-    bus_y = {net: row_y[-1] + 0.9 + TRACK * index for index, net in enumerate(spread_nets)}
+    # bottom plates: a line under each column of units, joined under the bottom dummy row,
+    # and dropped straight to the branch's own switches below
+    plate_y = {"bs": row_y[-1] + 3.0, "bd": row_y[-1] + 5.0}
     for branch, x0 in cluster_x.items():
+        cell, tracks, height = groups[branch]
+        group_x = x0 + 2.0
+        kit.place(top, cell, group_x, group_y)
+        nets = ["bs", "bd"] + [net for net in tracks if net not in ("bs", "bd")]
+        drops = {net: group_x + tg_width + 1.0 + TRACK * index for index, net in enumerate(nets)}
+        for net, x in drops.items():
+            ys = [group_y + value for value in tracks[net]]
+            for y in ys:
+                hline(top, "Metal2", group_x + tg_width, x, y)
+                stack(top, x, y, "Metal2", "Metal3")
+            target = plate_y[net] if net in plate_y else bottom_band[net]
+            vline(top, "Metal3", x, min(ys + [target]), max(ys + [target]))
+            if net in plate_y:
+                stack(top, x, target, "Metal2", "Metal3")
+            else:
+                stack(top, x, target, "Metal3", "Metal4")
+
+        for plate, y in plate_y.items():
+            line_xs = [x0 + c * PITCH + (2.2 if plate == "bs" else UNIT - 2.2) for c in range(5)]
+            hline(top, "Metal2", min(line_xs + [drops[plate]]), max(line_xs + [drops[plate]]), y)
+            for x in line_xs:
+                vline(top, "Metal4", x, y, row_y[1] + UNIT / 2, 0.5)
+                stack(top, x, y, "Metal2", "Metal4")
+
+        # Cs and Cd alternate along each row and up each column
         for c in range(5):
             x = x0 + c * PITCH
-            lines = {"bs": x + 2.2, "bd": x + UNIT - 2.2}
-            for plate, line_x in lines.items():
-                net = f"{branch}_{plate}"
-                vline(top, "Metal4", line_x, bus_y[net], row_y[1] + UNIT / 2, 0.5)
-                stack(top, line_x, bus_y[net], "Metal3", "Metal4")
-
-            # Cs and Cd alternate along each row and up each column
             for r in (0, 1):
                 plate = "bs" if (c + r) % 2 == 1 else "bd"
-                stack(top, lines[plate], row_y[r] + UNIT / 2, "Metal4", "Metal5", count=2)
-    bus_left = column_x[0] - 1.5
-    for net, y in bus_y.items():
-        hline(top, "Metal3", bus_left, column_x[columns - 2] + UNIT, y)
-        stack(top, bus_left, y, "Metal3", "Metal4")
-        hline(top, "Metal4", spread[net], bus_left, y)
-        stack(top, spread[net], y, "Metal3", "Metal4")
+                line_x = x + 2.2 if plate == "bs" else x + UNIT - 2.2
+                stack(top, line_x, row_y[r] + UNIT / 2, "Metal4", "Metal5", count=2)
+    group_right = max(drops.values()) + 1.0
 
     # dummies to vss
     ring_x, ring_y = column_x[0] + UNIT / 2, row_y[0] + UNIT / 2
@@ -463,7 +503,9 @@ def build():
     stack(top, vss_x, ring_y, "Metal3", "Metal4")
 
     # node-A switches above each cluster, outer nets up to the band
-    print("switches, drives and band")
+    print("switches, drives and bands")
+    drive_span = {}
+    band_right = 0.0
     for branch, x0 in cluster_x.items():
         side, path = branch[0], branch[1]
         roles = (
@@ -477,70 +519,58 @@ def build():
                 column = x + switch.columns[local]
                 vline(top, "Metal3", column, switch_y + switch.height, band[net])
                 stack(top, column, band[net], "Metal3", "Metal4")
+                band_right = max(band_right, column + 1.0)
+                if local == "drive":
+                    drive_span.setdefault(net, []).append(column)
 
-    # A-phase drives right of the array, upside down under the band
-    drive_y = band_low - 1.0
-    drive_x0 = column_x[columns - 1] + UNIT + 6.0
-    for index, (path, phase) in enumerate((p, ph) for p in "012" for ph in "01"):
-        x = drive_x0 + index * (drive.width + 2.0)
-        kit.place(top, drive.cell, x, drive_y, 0, True)
-        clear = f"s{path}b" if phase == "0" else f"f{path}b"
-        nets = {"on": f"a{path}{phase}", "clear": clear, "drive": f"drive{path}{phase}", "vdd": "vdd", "vss": "vss"}
-        for local, net in nets.items():
-            column = x + drive.columns[local]
-            vline(top, "Metal3", column, drive_y, band[net])
-            stack(top, column, band[net], "Metal3", "Metal4")
-    band_right = drive_x0 + 6 * (drive.width + 2.0)
+    # A-phase drives above the band, each over the two clusters of its path
+    drive_y = band_high + 1.0
+    for index, path in enumerate(paths):
+        middle = (cluster_x[f"p{path}"] + cluster_x[f"n{path}"] + UNIT) / 2 + 2 * PITCH
+        for phase in "01":
+            x = middle - drive.width - 1.0 if phase == "0" else middle + 1.0
+            kit.place(top, drive.cell, x, drive_y)
+            clear = f"s{path}b" if phase == "0" else f"f{path}b"
+            nets = {"on": f"a{path}{phase}", "clear": clear, "drive": f"drive{path}{phase}", "vdd": "vdd", "vss": "vss"}
+            for local, net in nets.items():
+                column = x + drive.columns[local]
+                vline(top, "Metal3", column, drive_y, band[net])
+                stack(top, column, band[net], "Metal3", "Metal4")
+                if local == "drive":
+                    drive_span[net].append(column)
+    for net, xs in drive_span.items():
+        hline(top, "Metal4", min(xs), max(xs), band[net])
 
-    # band to the channel
-    for net, y in band.items():
-        width = 0.6 if net in ("vdd", "vss") else TRACK_WIDTH
-        if net.startswith("drive"):
-            hline(top, "Metal4", column_x[0], band_right, y, width)
+    # bands to the channel, with grounded lines beside the drive levels
+    for shield in ("shield0", "shield1"):
+        hline(top, "Metal4", vss_x, band_right, band[shield])
+        stack(top, vss_x, band[shield], "Metal3", "Metal4")
+    for net in band_nets:
+        if net.startswith("drive") or net.startswith("shield"):
             continue
-        hline(top, "Metal4", channel[net], band_right, y, width)
+        width = 0.6 if net in ("vdd", "vss") else TRACK_WIDTH
+        hline(top, "Metal4", channel[net], band_right, band[net], width)
+        stack(top, channel[net], band[net], "Metal3", "Metal4")
+    for net, y in bottom_band.items():
+        width = 0.6 if net in ("vdd", "vss") else TRACK_WIDTH
+        hline(top, "Metal4", channel[net], group_right, y, width)
         stack(top, channel[net], y, "Metal3", "Metal4")
 
-    # transmission-gate groups, one per branch, and the reset gate
-    print("bottom-plate switches and ports")
-    groups = []
-    for branch in BRANCHES:
-        side, path = branch[0], branch[1]
-        out = "outp" if side == "p" else "outn"
-        inp = "inn" if side == "p" else "inp"
-        refd, refu = ("refp", "refn") if side == "p" else ("refn", "refp")
-        bs, bd = f"{branch}_bs", f"{branch}_bd"
-        gates = [
-            ("fs", bs, out, f"f{path}", f"f{path}b", 7, 2),
-            ("fd", bd, out, f"f{path}", f"f{path}b", 7, 2),
-            ("ss", bs, inp, f"s{path}", f"s{path}b", 3, 1),
-            ("z", bd, "vcm", f"z{path}", f"z{path}b", 4, 1),
-            ("dp", bd, refd, f"dp{path}", f"dp{path}b", 7, 2),
-            ("dn", bd, refu, f"dn{path}", f"dn{path}b", 7, 2),
-        ]
-        groups.append(("tg_" + branch, gates))
-    groups.append(("tg_reset", [("rst", "outp", "outn", "rst", "rstb", 4, 1)]))
-
-    y = 2.0
-    for name, gates in groups:
-        cell, tracks, height = gate_group(layout, name, gates, tg_width)
-        kit.place(top, cell, 0.0, y)
-        for net, values in tracks.items():
-            for value in values:
-                target = spread.get(net, channel.get(net))
-                hline(top, "Metal2", tg_width, target, y + value)
-                stack(top, target, y + value, "Metal2", "Metal3")
-        y += height + 2.0
-    tg_top = y
+    # reset gate beside the channel
+    print("reset gate and ports")
+    cell, tracks, height = gate_group(layout, "tg_reset", [("rst", "outp", "outn", "rst", "rstb", 4, 1)], tg_width)
+    kit.place(top, cell, 0.0, group_y)
+    for net, values in tracks.items():
+        for value in values:
+            hline(top, "Metal2", tg_width, channel[net], group_y + value)
+            stack(top, channel[net], group_y + value, "Metal2", "Metal3")
 
     # channel lines and ports
-    height = max(band_high, tg_top) + 1.0
+    height = drive_y + drive.cell.dbbox().height() + 1.0
     for net, x in channel.items():
         width = 2.0 if net in ("vdd", "vss") else TRACK_WIDTH
         vline(top, "Metal3", x, 0.0, height, width)
         kit.pin(top, layout, "Metal3", net, x - width / 2, height - 1.0, x + width / 2, height)
-    for net, x in spread.items():
-        vline(top, "Metal3", x, 0.0, height)
     return layout, top
 
 
