@@ -265,7 +265,7 @@ def switch_cell(layout):
 
     # local verticals to the right of the rows
     x0 = max(block.right, 14.0) + 0.6
-    nets = ["gate", "ctrl", "stack", "bottom", "top", "sense", "drive", "clear", "vdd", "vss"]
+    nets = ["gate", "ctrl", "stack", "bottom", "top", "sense", "vss", "drive", "clear", "vdd"]
     island_y = cap_y + 2.0
     bottom_y = cap_y + 4.0
     height = top_of_cap + 0.6
@@ -280,7 +280,7 @@ def switch_cell(layout):
 
     # Take the top plate over the outer verticals on Metal4 to an island right of them,
     # because those verticals run up through the cell.
-    island_x = columns["vss"] + 1.2
+    island_x = max(columns.values()) + 1.2
     stack(cell, columns["top"], island_y, "Metal3", "Metal4")
     hline(cell, "Metal4", columns["top"], island_x, island_y)
     stack(cell, island_x, island_y, "Metal4", "TopMetal1")
@@ -342,7 +342,8 @@ def build():
     for path in paths:
         clocks += [f"f{path}", f"f{path}b", f"s{path}", f"s{path}b", f"a{path}0", f"a{path}1",
                    f"dp{path}", f"dp{path}b", f"dn{path}", f"dn{path}b", f"z{path}", f"z{path}b"]
-    channel_nets = ["inp", "inn", "vgp", "vgn", "outp", "outn", "refp", "refn", "vcm"] + clocks + ["rst", "rstb"]
+    analog = ["inp", "inn", "vgp", "vgn", "outp", "outn", "refp", "refn", "vcm"]
+    channel_nets = [name for net in analog for name in (net, "shield_" + net)] + clocks + ["rst", "rstb"]
 
     # reset gate on the left, then the channel
     tg_width = 16.0
@@ -373,7 +374,8 @@ def build():
     group_height = max(height for _, _, height in groups.values())
 
     # bottom band: the nets of the bottom-plate switches, one path's clocks together
-    bottom_nets = ["vss", "vdd", "inp", "inn", "outp", "outn", "refp", "refn", "vcm"]
+    bottom_nets = ["vss"] + [name for net in ["inp", "inn", "outp", "outn", "refp", "refn", "vcm"]
+                             for name in (net, "shield_" + net)] + ["vdd"]
     for path in paths:
         bottom_nets += [f"f{path}", f"f{path}b", f"s{path}", f"s{path}b", f"z{path}", f"z{path}b",
                         f"dp{path}", f"dp{path}b", f"dn{path}", f"dn{path}b"]
@@ -392,7 +394,8 @@ def build():
     # top band above the switches, with one level for the drive of each phase
     switch_y = row_y[2] + UNIT + 1.0
     band_low = switch_y + switch.height + 1.0
-    band_nets = ["vss", "vdd", "outp", "outn", "vgp", "vgn", "s0b", "s1b", "s2b", "f0b", "f1b", "f2b",
+    band_nets = ["vss", "outp", "shield_outp", "outn", "shield_outn", "vgp", "shield_vgp", "vgn", "shield_vgn",
+                 "vdd", "s0b", "s1b", "s2b", "f0b", "f1b", "f2b",
                  "a00", "a01", "a10", "a11", "a20", "a21", "shield0", "drive0", "shield1", "drive1"]
     band = {net: band_low + 0.7 + TRACK * 1.4 * index for index, net in enumerate(band_nets)}
     for path in paths:
@@ -459,8 +462,7 @@ def build():
         hline(top, "Metal3", plate_x, sense_x, y)
         vline(top, "Metal3", sense_x, y, switch_y)
 
-    # bottom plates: a line under each column of units, joined under the bottom dummy row,
-    # and dropped straight to the branch's own switches below
+    # bottom plates down to the branch's own switches
     plate_y = {"bs": row_y[-1] + 3.0, "bd": row_y[-1] + 5.0}
     for branch, x0 in cluster_x.items():
         cell, tracks, height = groups[branch]
@@ -525,10 +527,14 @@ def build():
 
     # A-phase drives above the band, each over the two clusters of its path
     drive_y = band_high + 1.0
+    # Keep the drives' columns clear of the switch columns, because both end inside the band.
+    def switch_x(branch, offset):
+        return cluster_x[branch] + offset * PITCH + UNIT / 2 - switch.a_x
+
     for index, path in enumerate(paths):
-        middle = (cluster_x[f"p{path}"] + cluster_x[f"n{path}"] + UNIT) / 2 + 2 * PITCH
+        start = switch_x(f"p{path}", FEEDBACK_EXIT) + max(switch.columns.values()) + 1.0 - drive.columns["on"]
         for phase in "01":
-            x = middle - drive.width - 1.0 if phase == "0" else middle + 1.0
+            x = start if phase == "0" else start + drive.width + 1.0
             kit.place(top, drive.cell, x, drive_y)
             clear = f"s{path}b" if phase == "0" else f"f{path}b"
             nets = {"on": f"a{path}{phase}", "clear": clear, "drive": f"drive{path}{phase}", "vdd": "vdd", "vss": "vss"}
@@ -541,20 +547,16 @@ def build():
     for net, xs in drive_span.items():
         hline(top, "Metal4", min(xs), max(xs), band[net])
 
-    # bands to the channel, with grounded lines beside the drive levels
-    for shield in ("shield0", "shield1"):
-        hline(top, "Metal4", vss_x, band_right, band[shield])
-        stack(top, vss_x, band[shield], "Metal3", "Metal4")
-    for net in band_nets:
-        if net.startswith("drive") or net.startswith("shield"):
-            continue
-        width = 0.6 if net in ("vdd", "vss") else TRACK_WIDTH
-        hline(top, "Metal4", channel[net], band_right, band[net], width)
-        stack(top, channel[net], band[net], "Metal3", "Metal4")
-    for net, y in bottom_band.items():
-        width = 0.6 if net in ("vdd", "vss") else TRACK_WIDTH
-        hline(top, "Metal4", channel[net], group_right, y, width)
-        stack(top, channel[net], y, "Metal3", "Metal4")
+    # Run bands to the channel with a grounded line beside every analog net and drive level,
+    # because a clock or the other side's output coupled into vg makes the paths differ.
+    for table, end in ((band, band_right), (bottom_band, group_right)):
+        for net, y in table.items():
+            if net.startswith("drive") and net not in channel:
+                continue
+            start = vss_x if net.startswith("shield") else channel[net]
+            width = 0.6 if net in ("vdd", "vss") else TRACK_WIDTH
+            hline(top, "Metal4", start, end, y, width)
+            stack(top, start, y, "Metal3", "Metal4")
 
     # reset gate beside the channel
     print("reset gate and ports")
@@ -565,10 +567,18 @@ def build():
             hline(top, "Metal2", tg_width, channel[net], group_y + value)
             stack(top, channel[net], group_y + value, "Metal2", "Metal3")
 
-    # channel lines and ports
+    # channel lines and ports, the grounded lines tied to vss above the top band
     height = drive_y + drive.cell.dbbox().height() + 1.0
+    shields = [x for net, x in channel.items() if net.startswith("shield")]
+    tie_y = band_high + 2.0
+    hline(top, "Metal4", vss_x, max(shields), tie_y)
+    stack(top, vss_x, tie_y, "Metal3", "Metal4")
     for net, x in channel.items():
         width = 2.0 if net in ("vdd", "vss") else TRACK_WIDTH
+        if net.startswith("shield"):
+            vline(top, "Metal3", x, 0.0, height - 1.0, width)
+            stack(top, x, tie_y, "Metal3", "Metal4")
+            continue
         vline(top, "Metal3", x, 0.0, height, width)
         kit.pin(top, layout, "Metal3", net, x - width / 2, height - 1.0, x + width / 2, height)
     return layout, top
