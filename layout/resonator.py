@@ -21,16 +21,16 @@ CUT_RULES = {
 TRACK = 0.7
 TRACK_WIDTH = 0.26
 
-# array pitch, and the gap beside each column where its spine leaves the array
-PITCH_X = 12.6
-PITCH_Y = 9.6
+# unit pitch, unit and loss capacitor sides
+PITCH = 9.6
 UNIT = 8.1
-SPINE_X = 10.35
-SPINE_WIDTH = 1.64
-JOIN_OFFSET = 2.0
+LOSS = 3.66
+STRAP = 1.64
 
 BRANCHES = ["p0", "n0", "p1", "n1", "p2", "n2"]
-COLUMNS = ["p0", "n0", "p1", "n1", "p2", "n2", "n2", "p2", "n1", "p1", "n0", "p0"]
+# cluster columns whose top unit leads node A up to the sample and the feedback switch
+SAMPLE_EXIT = 1
+FEEDBACK_EXIT = 4
 
 
 def snap(value):
@@ -96,7 +96,7 @@ def boxes(cell, layer_pair):
 class Row:
     """A row of MOSFETs with source and drain tracks below and gate tracks above, on Metal2."""
 
-    def __init__(self, layout, name, devices, tie=None, body=None, order=(), gap=0.7):
+    def __init__(self, layout, name, devices, tie=None, body=None, order=(), gap=0.7, stubs=()):
         self.cell = layout.create_cell(name)
         self.tracks = {}
         self.pmos = any(device[1] == "pmos" for device in devices)
@@ -148,7 +148,14 @@ class Row:
             y = below[net]
             rect(cell, "Metal1", strip_x - 0.08, y, strip_x + 0.08, 0.1)
             stack(cell, strip_x, y, "Metal1", "Metal2")
+        # A stub net gets a track only under its own strips, so that it runs beside no other net.
+        self.stubs = {}
         for net, y in below.items():
+            if net in stubs:
+                xs = [strip_x for strip_x, strip_net in strips if strip_net == net]
+                hline(cell, "Metal2", min(xs), max(xs), y)
+                self.stubs[net] = (min(xs), y)
+                continue
             hline(cell, "Metal2", -0.3, self.width + 0.3, y)
             self.tracks.setdefault(net, []).append(y)
 
@@ -218,7 +225,7 @@ def mos(name, kind, w, l, ng, drain, gate, source):
 
 
 def switch_cell(layout):
-    """Bootstrapped node-A switch. Node A lands on TopMetal1 at (SPINE_X, 0); the cell grows upward."""
+    """Bootstrapped node-A switch. Node A lands on TopMetal1 at (a_x, 0); the outer nets leave at the top."""
     block = Block(layout, "resonator_switch")
     cell = block.cell
     nmos = Row(layout, "switch_nmos", [
@@ -229,14 +236,14 @@ def switch_cell(layout):
         mos("xm2", "nmos", 1, 0.13, 1, "ctrl", "drive", "bottom"),
         mos("xm6", "nmos", 6, 0.13, 1, "gate", "top", "stack"),
         mos("xm7", "nmos", 6, 0.13, 1, "stack", "vdd", "drive"),
-    ], tie="ptap1", body="vss", order=["sense", "bottom", "vss", "ctrl", "gate", "stack", "drive", "a"])
+    ], tie="ptap1", body="vss", order=["a", "sense", "bottom", "vss", "ctrl", "gate", "stack", "drive"], stubs=["a"])
     pmos = Row(layout, "switch_pmos", [
         mos("xm1", "pmos", 1, 0.13, 1, "top", "gate", "vdd"),
         mos("xm8", "pmos", 0.8, 0.13, 1, "gate", "ctrl", "top"),
         mos("xm5", "pmos", 0.3, 0.13, 1, "ctrl", "gate", "top"),
     ], tie="ntap1", body="top")
 
-    # rows, the node-A track lowest
+    # rows, the node-A stub next to the devices
     row_x = 1.0
     base = -nmos.low + 1.2
     low, high = block.add(nmos, row_x, base)
@@ -244,10 +251,11 @@ def switch_cell(layout):
     pmos_x = row_x + 2.0
     low_p, high_p = block.add(pmos, pmos_x, pmos_base)
 
-    # node A up to TopMetal1
-    a_y = min(value[0] for value in block.tracks["a"])
-    stack(cell, SPINE_X, a_y, "Metal2", "TopMetal1")
-    vline(cell, "TopMetal1", SPINE_X, 0.0, a_y, SPINE_WIDTH)
+    # node A up to TopMetal1 beside the drain of xs
+    a_x, a_y = nmos.stubs["a"]
+    block.a_x, a_y = row_x + a_x, base + a_y
+    stack(cell, block.a_x, a_y, "Metal2", "TopMetal1")
+    vline(cell, "TopMetal1", block.a_x, 0.0, a_y, STRAP)
 
     # boost capacitor above the rows
     cap = kit.pcell(layout, "cmim", w="18.2u", l="18.2u")
@@ -257,12 +265,12 @@ def switch_cell(layout):
 
     # local verticals to the right of the rows
     x0 = max(block.right, 14.0) + 0.6
-    nets = ["gate", "ctrl", "stack", "bottom", "top", "sense", "drive", "clear", "vdd", "vss"]
+    nets = ["gate", "ctrl", "stack", "bottom", "top", "sense", "vss", "drive", "clear", "vdd"]
     island_y = cap_y + 2.0
     bottom_y = cap_y + 4.0
-    columns = block.verticals(nets, x0, extend={
-        "sense": [0.0], "drive": [0.0], "clear": [0.0], "vdd": [0.0], "vss": [0.0],
-        "top": [island_y], "bottom": [bottom_y]})
+    height = top_of_cap + 0.6
+    outer = {net: [0.0, height] for net in ["sense", "drive", "clear", "vdd", "vss"]}
+    columns = block.verticals(nets, x0, extend=dict(outer, top=[island_y], bottom=[bottom_y]))
 
     # bottom plate down to its vertical
     plate_x = cap_x + 18.2 - 1.0
@@ -270,15 +278,15 @@ def switch_cell(layout):
     stack(cell, columns["bottom"], bottom_y, "Metal3", "Metal4")
     stack(cell, plate_x, bottom_y, "Metal4", "Metal5")
 
-    # top plate through an island on Metal5
-    island_x = cap_x + 18.2 + 0.6 + 0.3 + 0.6
-    island_x = max(island_x, columns["top"] + 0.4)
-    stack(cell, island_x, island_y, "Metal3", "TopMetal1")
-    if abs(island_x - columns["top"]) > 0.01:
-        hline(cell, "Metal3", columns["top"], island_x, island_y)
+    # Take the top plate over the outer verticals on Metal4 to an island right of them,
+    # because those verticals run up through the cell.
+    island_x = max(columns.values()) + 1.2
+    stack(cell, columns["top"], island_y, "Metal3", "Metal4")
+    hline(cell, "Metal4", columns["top"], island_x, island_y)
+    stack(cell, island_x, island_y, "Metal4", "TopMetal1")
     rect(cell, "TopMetal1", cap_x + 17.0, island_y - 0.82, island_x + 0.82, island_y + 0.82)
     block.columns = columns
-    block.height = top_of_cap + 0.6
+    block.height = height
     return block
 
 
@@ -327,247 +335,252 @@ def build():
     layout, top = kit.new_layout("resonator")
     switch = switch_cell(layout)
     drive = drive_cell(layout)
+    paths = "012"
 
     # routing channel nets, from left to right
     clocks = []
-    for path in range(3):
+    for path in paths:
         clocks += [f"f{path}", f"f{path}b", f"s{path}", f"s{path}b", f"a{path}0", f"a{path}1",
                    f"dp{path}", f"dp{path}b", f"dn{path}", f"dn{path}b", f"z{path}", f"z{path}b"]
-    channel_nets = ["inp", "inn", "vgp", "vgn", "outp", "outn", "refp", "refn", "vcm"] + clocks + ["rst", "rstb"]
+    analog = ["inp", "inn", "vgp", "vgn", "outp", "outn", "refp", "refn", "vcm"]
+    channel_nets = [name for net in analog for name in (net, "shield_" + net)] + clocks + ["rst", "rstb"]
 
-    # transmission-gate stack on the left
+    # reset gate on the left, then the channel
     tg_width = 16.0
-    spread_x0 = tg_width + 1.0
-    spread_nets = [f"{branch}_{plate}" for branch in BRANCHES for plate in ("bs", "bd")]
-    channel_x0 = spread_x0 + TRACK * len(spread_nets) + 1.0
-    vss_x = channel_x0 + 0.8
+    vss_x = tg_width + 1.8
     vdd_x = vss_x + 2.4
     channel = {"vss": vss_x, "vdd": vdd_x}
     for index, net in enumerate(channel_nets):
         channel[net] = vdd_x + 1.6 + TRACK * index
-    spread = {net: spread_x0 + TRACK * index for index, net in enumerate(spread_nets)}
     channel_right = channel[channel_nets[-1]] + 1.5
 
-    # array origin
-    array_x0 = channel_right + 6.0 + PITCH_X
-    # Leave a dummy column between the two halves, so that the n2 columns have a
-    # neighbour of the same kind as every other column.
-    column_x = {c: array_x0 + (c + (c >= 6)) * PITCH_X for c in range(-1, 13)}
-    middle_x = array_x0 + 6 * PITCH_X
-
-    # vertical plan from the bottom
-    def band(low, names):
-        return {name: low + 0.7 + TRACK * 1.4 * index for index, name in enumerate(names)}
-
-    bottom_switch_top = switch.height
-    bottom_band_low = bottom_switch_top + 1.0
-    bottom_band = band(bottom_band_low, ["drive01", "drive11", "drive21", "a01", "a11", "a21",
-                                         "f0b", "f1b", "f2b", "vgp", "vgn", "vdd", "vss", "outp", "outn"])
-    bottom_band_high = bottom_band_low + TRACK * 1.4 * len(bottom_band)
-    cl_y = bottom_band_high + 3.0
-    array_y0 = cl_y + 5.0 + PITCH_Y
-    row_y = {r: array_y0 + r * PITCH_Y for r in range(-1, 6)}
-    array_top = row_y[5] + UNIT + 0.6
-    top_band_low = array_top + 3.0
-    top_band = band(top_band_low, ["vss", "vdd", "outp", "outn", "s0b", "s1b", "s2b", "a00", "a10", "a20",
-                                   "drive00", "drive10", "drive20"])
-    top_band_high = top_band_low + TRACK * 1.4 * len(top_band)
-    top_switch_y = top_band_high + 1.0
-
-    # Lay the joins over rows 0 to 3, two to a row at the same place in every row, so that each
-    # join crosses the same plates and has one near and one far neighbour. Grounded lines end the set.
-    join_levels = [row_y[r] + UNIT / 2 + side * JOIN_OFFSET for r in range(4) for side in (-1, 1)]
-    shield_levels = [join_levels[0], join_levels[-1]]
-    join_levels = join_levels[1:-1]
-
-    # unit array with a ring of dummies
-    print(f"array: 12 columns of 5 units, {len(column_x) + 1} columns with the dummies")
-    unit = kit.pcell(layout, "cmim", w=f"{UNIT}u", l=f"{UNIT}u")
-    for x in list(column_x.values()) + [middle_x]:
-        for r in range(-1, 6):
-            kit.place(top, unit, x, row_y[r])
-
-    def plate_of(c, r):
-        branch = COLUMNS[c]
-        even = c % 2 == 0
-        sample = (r % 2 == 0) == even
-        return branch, "bs" if sample else "bd"
-
-    # dummies: top plate to own bottom plate, bottom plates joined on Metal5
-    dummy_sites = [(c, r) for c in range(-1, 13) for r in range(-1, 6) if c in (-1, 12) or r in (-1, 5)]
-    dummy_sites += [("middle", r) for r in (-1, 5)]
-    for c, r in dummy_sites:
-        x, y = column_x.get(c, middle_x), row_y[r]
-        outward = -1 if r == -1 else 1
-        if r in (-1, 5):
-            via_y = y + UNIT / 2 + outward * (UNIT / 2 + 1.3)
-            rect(top, "Metal5", x - 0.6, via_y - 0.9, x + UNIT + 0.6, via_y + 0.9)
-            rect(top, "TopMetal1", x + 2.0, y + UNIT / 2, x + UNIT - 2.0, via_y + outward * 0.82)
-            stack(top, x + UNIT / 2, via_y, "Metal5", "TopMetal1")
-        else:
-            via_x = x + UNIT / 2 + (-1 if c == -1 else 1) * (UNIT / 2 + 1.3)
-            rect(top, "Metal5", via_x - 0.9, y - 0.6, via_x + 0.9, y + UNIT + 0.6)
-            rect(top, "TopMetal1", x + UNIT / 2, y + 2.0, via_x + (-1 if c == -1 else 1) * 0.82, y + UNIT - 2.0)
-            stack(top, via_x, y + UNIT / 2, "Metal5", "TopMetal1")
-    for r in (-1, 5):
-        rect(top, "Metal5", column_x[-1], row_y[r] + 2.0, column_x[12] + UNIT, row_y[r] + UNIT - 2.0)
-    for c in (-1, 12):
-        rect(top, "Metal5", column_x[c] + 2.0, row_y[-1], column_x[c] + UNIT - 2.0, row_y[5] + UNIT)
-
-    # Join the top plates of the middle column through the ring rows, and draw the same line over
-    # the side columns, so that the outer and the inner columns face the same dummies.
-    rect(top, "Metal5", middle_x + 2.0, row_y[-1], middle_x + UNIT - 2.0, row_y[5] + UNIT)
-    for x in (column_x[-1], middle_x, column_x[12]):
-        vline(top, "TopMetal1", x + UNIT / 2, row_y[-1] + UNIT / 2, row_y[5] + UNIT / 2, SPINE_WIDTH)
-
-    # node-A spines
-    print("node A: spines, joins and loss capacitors")
-    # Run each spine over its own column, where its field ends on the column's bottom plates
-    # and not on the substrate. It steps into the gap beside the column only to pass the dummies,
-    # upward to the sample switch from the even columns and downward to the loss capacitor and
-    # the feedback switch from the odd ones.
-    for c in range(12):
-        x = column_x[c] + SPINE_X
-        center = column_x[c] + UNIT / 2
-        first, last = row_y[0] + UNIT / 2, row_y[4] + UNIT / 2
-        vline(top, "TopMetal1", center, first, last, SPINE_WIDTH)
-        exit_row, end = (4, top_switch_y) if c % 2 == 0 else (0, bottom_switch_top)
-        exit_y = row_y[exit_row] + UNIT / 2
-        rect(top, "TopMetal1", center, row_y[exit_row] + 2.0, x + SPINE_WIDTH / 2, row_y[exit_row] + UNIT - 2.0)
-        vline(top, "TopMetal1", x, exit_y, end, SPINE_WIDTH)
-
-    # joins of the two columns of each branch on TopMetal2
-    # Carry every join over the whole width of the outer columns, so that p0 is crossed like the rest.
-    join_left, join_right = column_x[0] - 1.0, column_x[11] + UNIT + 1.0
-    for level, branch in zip(join_levels, BRANCHES):
-        hline(top, "TopMetal2", join_left, join_right, level, 2.0)
-        for c in (COLUMNS.index(branch), 11 - COLUMNS.index(branch)):
-            stack(top, column_x[c] + UNIT / 2, level, "TopMetal1", "TopMetal2")
-    for level in shield_levels:
-        hline(top, "TopMetal2", join_left, join_right, level, 2.0)
-        stack(top, middle_x + UNIT / 2, level, "TopMetal1", "TopMetal2")
-
-    # loss capacitors on the odd spines below the array, plates to out on the bottom band
-    small = kit.pcell(layout, "cmim", w="2.26u", l="2.26u")
-    for c in range(1, 12, 2):
-        x = column_x[c] + SPINE_X
-        kit.place(top, small, x - 1.13, cl_y - 1.13)
-        rect(top, "TopMetal1", x - 0.82, cl_y - 0.82, x + 0.82, cl_y + 0.82)
-        out = "outp" if COLUMNS[c].startswith("p") else "outn"
-        plate_x = x - 1.13 - 0.6 + 0.45
-        stack(top, plate_x, cl_y, "Metal3", "Metal5")
-        vline(top, "Metal3", plate_x, cl_y, bottom_band[out])
-        stack(top, plate_x, bottom_band[out], "Metal3", "Metal4")
-
-    # bottom-plate lines under each column and the bus under the bottom dummy row
-    bus_y = {net: row_y[-1] + 0.9 + TRACK * index for index, net in enumerate(spread_nets)}
-    for c in range(12):
-        branch = COLUMNS[c]
-        lines = {"bs": column_x[c] + 2.2, "bd": column_x[c] + UNIT - 2.2}
-        for plate, x in lines.items():
-            net = f"{branch}_{plate}"
-            vline(top, "Metal4", x, bus_y[net], row_y[4] + UNIT / 2, 0.5)
-            stack(top, x, bus_y[net], "Metal3", "Metal4")
-        for r in range(5):
-            plate = plate_of(c, r)[1]
-            stack(top, lines[plate], row_y[r] + UNIT / 2, "Metal4", "Metal5", count=2)
-    bus_left = column_x[-1] - 1.5
-    for net, y in bus_y.items():
-        hline(top, "Metal3", bus_left, column_x[11] + UNIT, y)
-        stack(top, bus_left, y, "Metal3", "Metal4")
-        hline(top, "Metal4", spread[net], bus_left, y)
-        stack(top, spread[net], y, "Metal3", "Metal4")
-
-    # dummy ring to vss
-    ring_y = row_y[2] + UNIT / 2
-    ring_x = column_x[-1] + UNIT / 2
-    stack(top, ring_x, ring_y, "Metal4", "Metal5", count=2)
-    hline(top, "Metal4", vss_x, ring_x, ring_y, 0.5)
-    stack(top, vss_x, ring_y, "Metal3", "Metal4")
-
-    # switch rows: node-A switches above the even columns and below the odd ones
-    for j in range(6):
-        even, odd = 2 * j, 2 * j + 1
-        for c, y, flip, table in ((even, top_switch_y, False, top_band), (odd, bottom_switch_top, True, bottom_band)):
-            branch = COLUMNS[c]
-            path = branch[1]
-            x = column_x[c]
-            kit.place(top, switch.cell, x, y, 0, flip)
-            if not flip:
-                nets = {"sense": "outp" if branch[0] == "p" else "outn", "drive": f"drive{path}0",
-                        "clear": f"s{path}b", "vdd": "vdd", "vss": "vss"}
-            else:
-                nets = {"sense": "vgp" if branch[0] == "p" else "vgn", "drive": f"drive{path}1",
-                        "clear": f"f{path}b", "vdd": "vdd", "vss": "vss"}
-            for local, net in nets.items():
-                column = x + switch.columns[local]
-                target = table[net]
-                vline(top, "Metal3", column, y, target)
-                stack(top, column, target, "Metal3", "Metal4")
-
-    # A-phase drives at the right end of the switch rows
-    for index, path in enumerate("012"):
-        for y, flip, table, phase, clear in ((top_switch_y, False, top_band, "0", f"s{path}b"),
-                                            (bottom_switch_top, True, bottom_band, "1", f"f{path}b")):
-            x = column_x[12] + PITCH_X + index * (drive.width + 2.0)
-            kit.place(top, drive.cell, x, y, 0, flip)
-            nets = {"on": f"a{path}{phase}", "clear": clear, "drive": f"drive{path}{phase}", "vdd": "vdd", "vss": "vss"}
-            for local, net in nets.items():
-                column = x + drive.columns[local]
-                vline(top, "Metal3", column, y, table[net])
-                stack(top, column, table[net], "Metal3", "Metal4")
-    band_right = column_x[12] + PITCH_X + 3 * (drive.width + 2.0)
-
-    # bands to the channel
-    for table in (top_band, bottom_band):
-        for net, y in table.items():
-            width = 0.6 if net in ("vdd", "vss") else TRACK_WIDTH
-            if net.startswith("drive"):
-                hline(top, "Metal4", column_x[0], band_right, y, width)
-                continue
-            hline(top, "Metal4", channel[net], band_right, y, width)
-            stack(top, channel[net], y, "Metal3", "Metal4")
-
-    # transmission-gate groups, one per branch, and the reset gate
-    print("bottom-plate switches and ports")
-    groups = []
+    # bottom-plate switches of each branch, below its own cluster
+    print("bottom-plate switches")
+    groups = {}
     for branch in BRANCHES:
         side, path = branch[0], branch[1]
         out = "outp" if side == "p" else "outn"
         inp = "inn" if side == "p" else "inp"
         refd, refu = ("refp", "refn") if side == "p" else ("refn", "refp")
-        bs, bd = f"{branch}_bs", f"{branch}_bd"
         gates = [
-            ("fs", bs, out, f"f{path}", f"f{path}b", 7, 2),
-            ("fd", bd, out, f"f{path}", f"f{path}b", 7, 2),
-            ("ss", bs, inp, f"s{path}", f"s{path}b", 3, 1),
-            ("z", bd, "vcm", f"z{path}", f"z{path}b", 4, 1),
-            ("dp", bd, refd, f"dp{path}", f"dp{path}b", 7, 2),
-            ("dn", bd, refu, f"dn{path}", f"dn{path}b", 7, 2),
+            ("fs", "bs", out, f"f{path}", f"f{path}b", 7, 2),
+            ("fd", "bd", out, f"f{path}", f"f{path}b", 7, 2),
+            ("ss", "bs", inp, f"s{path}", f"s{path}b", 3, 1),
+            ("z", "bd", "vcm", f"z{path}", f"z{path}b", 4, 1),
+            ("dp", "bd", refd, f"dp{path}", f"dp{path}b", 7, 2),
+            ("dn", "bd", refu, f"dn{path}", f"dn{path}b", 7, 2),
         ]
-        groups.append(("tg_" + branch, gates))
-    groups.append(("tg_reset", [("rst", "outp", "outn", "rst", "rstb", 4, 1)]))
+        groups[branch] = gate_group(layout, "tg_" + branch, gates, tg_width)
+    group_height = max(height for _, _, height in groups.values())
 
-    y = 2.0
-    for name, gates in groups:
-        cell, tracks, height = gate_group(layout, name, gates, tg_width)
-        kit.place(top, cell, 0.0, y)
-        for net, values in tracks.items():
-            for value in values:
-                target = spread.get(net, channel.get(net))
-                hline(top, "Metal2", tg_width, target, y + value)
-                stack(top, target, y + value, "Metal2", "Metal3")
-        y += height + 2.0
-    tg_top = y
+    # bottom band: the nets of the bottom-plate switches, one path's clocks together
+    bottom_nets = ["vss"] + [name for net in ["inp", "inn", "outp", "outn", "refp", "refn", "vcm"]
+                             for name in (net, "shield_" + net)] + ["vdd"]
+    for path in paths:
+        bottom_nets += [f"f{path}", f"f{path}b", f"s{path}", f"s{path}b", f"z{path}", f"z{path}b",
+                        f"dp{path}", f"dp{path}b", f"dn{path}", f"dn{path}b"]
+    bottom_band = {net: 1.0 + TRACK * 1.4 * index for index, net in enumerate(bottom_nets)}
+    group_y = max(bottom_band.values()) + 2.0
+    row_y = {r: group_y + group_height + 4.0 + (r + 1) * PITCH for r in range(-1, 3)}
 
-    # channel lines and ports
-    height = max(top_switch_y + switch.height, tg_top) + 1.0
+    # Give every cluster of five columns a dummy column on each side. The ring columns and
+    # the separations between clusters are then drawn alike.
+    columns = 6 * len(BRANCHES) + 1
+    array_x0 = channel_right + 6.0
+    column_x = {k: array_x0 + k * PITCH for k in range(columns)}
+    dummy_columns = [k for k in range(columns) if k % 6 == 0]
+    cluster_x = {branch: column_x[6 * index + 1] for index, branch in enumerate(BRANCHES)}
+
+    # top band above the switches, with one level for the drive of each phase
+    switch_y = row_y[2] + UNIT + 1.0
+    band_low = switch_y + switch.height + 1.0
+    band_nets = ["vss", "outp", "shield_outp", "outn", "shield_outn", "vgp", "shield_vgp", "vgn", "shield_vgn",
+                 "vdd", "s0b", "s1b", "s2b", "f0b", "f1b", "f2b",
+                 "a00", "a01", "a10", "a11", "a20", "a21", "shield0", "drive0", "shield1", "drive1"]
+    band = {net: band_low + 0.7 + TRACK * 1.4 * index for index, net in enumerate(band_nets)}
+    for path in paths:
+        band[f"drive{path}0"], band[f"drive{path}1"] = band["drive0"], band["drive1"]
+    band_high = band_low + TRACK * 1.4 * len(band_nets)
+
+    # unit array with a ring of dummies
+    print(f"array: {len(BRANCHES)} clusters of 10 units, {columns} x 4 sites with the dummies")
+    unit = kit.pcell(layout, "cmim", w=f"{UNIT}u", l=f"{UNIT}u")
+    exits = {6 * index + 1 + offset for index in range(len(BRANCHES)) for offset in (SAMPLE_EXIT, FEEDBACK_EXIT)}
+    loss_sites = [6 * index + 1 + SAMPLE_EXIT for index in range(len(BRANCHES))]
+    for k in range(columns):
+        for r in range(-1, 3):
+            if r == 2 and k in exits:
+                continue
+            kit.place(top, unit, column_x[k], row_y[r])
+
+    # dummies in the ring rows: top plate to own bottom plate beyond the row
+    for k in range(columns):
+        for r, outward in ((-1, -1), (2, 1)):
+            if r == 2 and k in exits:
+                continue
+            x, y = column_x[k], row_y[r]
+            via_y = y + UNIT / 2 + outward * (UNIT / 2 + 1.3)
+            rect(top, "Metal5", x - 0.6, via_y - 0.9, x + UNIT + 0.6, via_y + 0.9)
+            rect(top, "TopMetal1", x + 2.0, y + UNIT / 2, x + UNIT - 2.0, via_y + outward * 0.82)
+            stack(top, x + UNIT / 2, via_y, "Metal5", "TopMetal1")
+
+    # Join the ring rows' bottom plates on Metal5. The top row's line stops short of each
+    # loss capacitor, whose bottom plate is on out.
+    left, right = column_x[0], column_x[columns - 1] + UNIT
+    rect(top, "Metal5", left, row_y[-1] + 2.0, right, row_y[-1] + UNIT - 2.0)
+    starts = [left] + [column_x[k] + UNIT + 0.3 for k in loss_sites]
+    ends = [column_x[k] - 0.3 for k in loss_sites] + [right]
+    for start, end in zip(starts, ends):
+        rect(top, "Metal5", start, row_y[2] + 2.0, end, row_y[2] + UNIT - 2.0)
+
+    # dummy columns: plates joined through the column, so that every cluster has grounded sides
+    for k in dummy_columns:
+        x = column_x[k]
+        rect(top, "Metal5", x + 2.0, row_y[-1], x + UNIT - 2.0, row_y[2] + UNIT)
+        vline(top, "TopMetal1", x + UNIT / 2, row_y[-1] + UNIT / 2, row_y[2] + UNIT / 2, STRAP)
+
+    # node A of each cluster
+    print("node A: straps, exits and loss capacitors")
+    small = kit.pcell(layout, "cmim", w=f"{LOSS}u", l=f"{LOSS}u")
+    for branch, x0 in cluster_x.items():
+        for r in (0, 1):
+            hline(top, "TopMetal1", x0 + UNIT / 2, x0 + 4 * PITCH + UNIT / 2, row_y[r] + UNIT / 2, STRAP)
+        vline(top, "TopMetal1", x0 + 2 * PITCH + UNIT / 2, row_y[0] + UNIT / 2, row_y[1] + UNIT / 2, STRAP)
+
+        # exits through the top dummy row to the switches
+        for offset in (SAMPLE_EXIT, FEEDBACK_EXIT):
+            x = x0 + offset * PITCH + UNIT / 2
+            vline(top, "TopMetal1", x, row_y[1] + UNIT / 2, switch_y, STRAP)
+
+        # loss capacitor on the sample exit, far plate to the sample switch's sense vertical
+        x = x0 + SAMPLE_EXIT * PITCH + UNIT / 2
+        y = row_y[2] + UNIT / 2
+        kit.place(top, small, x - LOSS / 2, y - LOSS / 2)
+        plate_x = x - LOSS / 2 - 0.6 + 0.45
+        sense_x = x - switch.a_x + switch.columns["sense"]
+        stack(top, plate_x, y, "Metal3", "Metal5")
+        hline(top, "Metal3", plate_x, sense_x, y)
+        vline(top, "Metal3", sense_x, y, switch_y)
+
+    # bottom plates down to the branch's own switches
+    plate_y = {"bs": row_y[-1] + 3.0, "bd": row_y[-1] + 5.0}
+    for branch, x0 in cluster_x.items():
+        cell, tracks, height = groups[branch]
+        group_x = x0 + 2.0
+        kit.place(top, cell, group_x, group_y)
+        nets = ["bs", "bd"] + [net for net in tracks if net not in ("bs", "bd")]
+        drops = {net: group_x + tg_width + 1.0 + TRACK * index for index, net in enumerate(nets)}
+        for net, x in drops.items():
+            ys = [group_y + value for value in tracks[net]]
+            for y in ys:
+                hline(top, "Metal2", group_x + tg_width, x, y)
+                stack(top, x, y, "Metal2", "Metal3")
+            target = plate_y[net] if net in plate_y else bottom_band[net]
+            vline(top, "Metal3", x, min(ys + [target]), max(ys + [target]))
+            if net in plate_y:
+                stack(top, x, target, "Metal2", "Metal3")
+            else:
+                stack(top, x, target, "Metal3", "Metal4")
+
+        for plate, y in plate_y.items():
+            line_xs = [x0 + c * PITCH + (2.2 if plate == "bs" else UNIT - 2.2) for c in range(5)]
+            hline(top, "Metal2", min(line_xs + [drops[plate]]), max(line_xs + [drops[plate]]), y)
+            for x in line_xs:
+                vline(top, "Metal4", x, y, row_y[1] + UNIT / 2, 0.5)
+                stack(top, x, y, "Metal2", "Metal4")
+
+        # Cs and Cd alternate along each row and up each column
+        for c in range(5):
+            x = x0 + c * PITCH
+            for r in (0, 1):
+                plate = "bs" if (c + r) % 2 == 1 else "bd"
+                line_x = x + 2.2 if plate == "bs" else x + UNIT - 2.2
+                stack(top, line_x, row_y[r] + UNIT / 2, "Metal4", "Metal5", count=2)
+    group_right = max(drops.values()) + 1.0
+
+    # dummies to vss
+    ring_x, ring_y = column_x[0] + UNIT / 2, row_y[0] + UNIT / 2
+    stack(top, ring_x, ring_y, "Metal4", "Metal5", count=2)
+    hline(top, "Metal4", vss_x, ring_x, ring_y, 0.5)
+    stack(top, vss_x, ring_y, "Metal3", "Metal4")
+
+    # node-A switches above each cluster, outer nets up to the band
+    print("switches, drives and bands")
+    drive_span = {}
+    band_right = 0.0
+    for branch, x0 in cluster_x.items():
+        side, path = branch[0], branch[1]
+        roles = (
+            (SAMPLE_EXIT, {"sense": "outp" if side == "p" else "outn", "drive": f"drive{path}0", "clear": f"s{path}b"}),
+            (FEEDBACK_EXIT, {"sense": "vgp" if side == "p" else "vgn", "drive": f"drive{path}1", "clear": f"f{path}b"}),
+        )
+        for offset, nets in roles:
+            x = x0 + offset * PITCH + UNIT / 2 - switch.a_x
+            kit.place(top, switch.cell, x, switch_y)
+            for local, net in dict(nets, vdd="vdd", vss="vss").items():
+                column = x + switch.columns[local]
+                vline(top, "Metal3", column, switch_y + switch.height, band[net])
+                stack(top, column, band[net], "Metal3", "Metal4")
+                band_right = max(band_right, column + 1.0)
+                if local == "drive":
+                    drive_span.setdefault(net, []).append(column)
+
+    # A-phase drives above the band, each over the two clusters of its path
+    drive_y = band_high + 1.0
+    # Keep the drives' columns clear of the switch columns, because both end inside the band.
+    def switch_x(branch, offset):
+        return cluster_x[branch] + offset * PITCH + UNIT / 2 - switch.a_x
+
+    for index, path in enumerate(paths):
+        start = switch_x(f"p{path}", FEEDBACK_EXIT) + max(switch.columns.values()) + 1.0 - drive.columns["on"]
+        for phase in "01":
+            x = start if phase == "0" else start + drive.width + 1.0
+            kit.place(top, drive.cell, x, drive_y)
+            clear = f"s{path}b" if phase == "0" else f"f{path}b"
+            nets = {"on": f"a{path}{phase}", "clear": clear, "drive": f"drive{path}{phase}", "vdd": "vdd", "vss": "vss"}
+            for local, net in nets.items():
+                column = x + drive.columns[local]
+                vline(top, "Metal3", column, drive_y, band[net])
+                stack(top, column, band[net], "Metal3", "Metal4")
+                if local == "drive":
+                    drive_span[net].append(column)
+    for net, xs in drive_span.items():
+        hline(top, "Metal4", min(xs), max(xs), band[net])
+
+    # Run bands to the channel with a grounded line beside every analog net and drive level,
+    # because a clock or the other side's output coupled into vg makes the paths differ.
+    for table, end in ((band, band_right), (bottom_band, group_right)):
+        for net, y in table.items():
+            if net.startswith("drive") and net not in channel:
+                continue
+            start = vss_x if net.startswith("shield") else channel[net]
+            width = 0.6 if net in ("vdd", "vss") else TRACK_WIDTH
+            hline(top, "Metal4", start, end, y, width)
+            stack(top, start, y, "Metal3", "Metal4")
+
+    # reset gate beside the channel
+    print("reset gate and ports")
+    cell, tracks, height = gate_group(layout, "tg_reset", [("rst", "outp", "outn", "rst", "rstb", 4, 1)], tg_width)
+    kit.place(top, cell, 0.0, group_y)
+    for net, values in tracks.items():
+        for value in values:
+            hline(top, "Metal2", tg_width, channel[net], group_y + value)
+            stack(top, channel[net], group_y + value, "Metal2", "Metal3")
+
+    # channel lines and ports, the grounded lines tied to vss above the top band
+    height = drive_y + drive.cell.dbbox().height() + 1.0
+    shields = [x for net, x in channel.items() if net.startswith("shield")]
+    tie_y = band_high + 2.0
+    hline(top, "Metal4", vss_x, max(shields), tie_y)
+    stack(top, vss_x, tie_y, "Metal3", "Metal4")
     for net, x in channel.items():
         width = 2.0 if net in ("vdd", "vss") else TRACK_WIDTH
+        if net.startswith("shield"):
+            vline(top, "Metal3", x, 0.0, height - 1.0, width)
+            stack(top, x, tie_y, "Metal3", "Metal4")
+            continue
         vline(top, "Metal3", x, 0.0, height, width)
         kit.pin(top, layout, "Metal3", net, x - width / 2, height - 1.0, x + width / 2, height)
-    for net, x in spread.items():
-        vline(top, "Metal3", x, 0.0, height)
     return layout, top
 
 
