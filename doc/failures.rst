@@ -336,3 +336,88 @@ second fault, the loss capacitor's far plate on vcm, moves d below zero,
 where the row's limit catches it (d = -0.0105 at typical and -0.0091 at
 slow). Shown by the fault runs of that CI run and
 by copies of the ring-down bench with each patch at typical and slow.
+
+A 0.2 ns step limit stops ring-down mismatch samples
+----------------------------------------------------
+
+To cut the cost of the ``ringdown`` bench, its step limit was raised from 0.1
+to 0.2 ns. At typical the ring agreed with the 0.1 ns run within 0.00002 in d
+(0.0055444 against 0.0055227) and cost 17 % fewer Newton iterations, but two
+of the eight mismatch samples at typical stopped with "timestep too small,
+trouble with node vdd" at 1.74 and 1.54 us, and three of eight with the OTA
+and CMFB extracted. The limit stays at 0.1 ns. The cost was cut instead by
+taking both impulse amplitudes in one record, with RST raised for 100 ns
+between them and each impulse 55 ns after a RST release, which gave d within
+0.000003 and d_small within 0.000007 of the two separate records at typical
+with 22 % fewer iterations. Shown by ``signoff sim`` of copies of the bench at
+typical with and without mismatch samples.
+
+The resonator's ring-down rows fail with the first resonator layout
+-------------------------------------------------------------------
+
+DRC of the first resonator layout reported 26 NBL.a errors, where each
+``ntap1`` PCell's own 1.48 um nBuLay square met the nBuLay that the deck
+derives from the NWell with a 0.98 um diagonal step. Each PMOS row's NWell
+now reaches 1 um past the tap's square. It also reported 66 pSD.b errors
+from PMOS devices 0.6 um apart, whose pSD extends 0.18 um past each active,
+and the device gap is now 0.7 um. LVS then refused the schematic's 108
+estimated wire loads, which a drawn block loses to its extraction, found
+outp, outn and vss shorted where the loss capacitors' Metal5 plates crossed
+the strip that ties the dummy row to vss, and found every transmission-gate
+PMOS source and drain open where the flipped rows' Metal2 tracks stopped 2 um
+short. Each was mended in the layout script, and the runs that showed them
+were ``signoff run signoff/resonator.toml --only drc,lvs``.
+
+The layout that passed DRC and LVS put 66 fF on each node-A net (extracted,
+``signoff extract signoff/resonator.toml resonator``), against the 4.6 fF of
+the schematic. About 20 to 32 fF went to vss and 19 to 31 fF to the other
+node-A nets, mostly sideways between the TopMetal2 joins that tied each
+branch's two columns of the common-centroid array. The six nets agreed
+within 0.44 fF. With this resonator extracted the whole-macro ring-down grew
+from about 0.1 V to 0.43 V in 37 samples (d near -0.08) with unequal paths,
+and the fit rejected it ("record does not follow a second-order ring", run
+``signoff sim`` of ``ringdown`` at typical with the three drawn blocks
+extracted). A coupling between node-A nets cannot be offset by the loss
+capacitor, so the array was planned again with each branch in one compact
+cluster and no long join.
+
+The extracted OTA costs a third more CPU in every whole-macro run
+-----------------------------------------------------------------
+
+The first OTA layout drew every finger as its own PCell, so its extracted
+netlist held 216 MOSFET instances where the schematic has 11 devices of 8 to
+40 fingers. ngspice evaluates each instance, so the ring-down at typical with
+the OTA and CMFB extracted took 727 s of analysis time against 540 s with
+their schematics, with the same 146,000 Newton iterations and 2930 circuit
+equations against 2315. The layout already used multi-finger PCells, so
+grouping the fingers differently could not help. Wider fingers with the same
+total width and length were then tried (tail 4 x 40 um, top sources 8 x 60
+um), and the OTA stopped working: in the kit's model the current per um of a
+0.5 um PMOS is flat up to 15 um fingers and falls about 20 times at 30 um and
+400 times at 60 um, and that of the 2 um NMOS doubles from 4 to 40 um fingers.
+With those widths the top sources carried almost no current, the stability
+bench found no unity-gain point and the tail Vds at slow was 0.03 mV, while
+LVS, which compares only merged sizes, still matched. Every device that
+mirrors a bias reference keeps its reference's finger width. Only the input
+pair (4 x 10 um) and the PMOS cascodes (8 x 15 um) took wider fingers, and
+fewer dummies are drawn, which brings the extracted OTA from 216 to 180
+MOSFETs. Shown by ``signoff sim signoff/ota.toml stability`` and
+``signoff sim signoff/benpnp.toml ota_headroom`` at the three corners and by
+direct runs of the model at typical.
+
+The second resonator layout rings with a pattern of twelve samples
+------------------------------------------------------------------
+
+With each branch in its own cluster, node A came to 23.9 fF with nothing
+between node-A nets, but the ring-down at typical still failed its fit, with
+a growing ring whose envelope repeated every twelve samples, the image that
+unequal paths give. Extraction showed a bottom-plate bus that coupled the
+bottom plates of different branches by 58 fF and bs to bd by 92 fF, and in
+the routing channel vgp to outn by 27.5 fF, vgn to outp by 19.4 fF (positive
+differential feedback), vgn to a path-0 clock by 27 fF and vgp to vgn by 47
+fF. Each branch's bottom-plate switches were moved under its own cluster, and
+a grounded line now runs beside every analog net in the channel and both
+bands. The ring-down then fitted, with d = 0.0101 at typical, and the loss
+capacitor was cut from 20.7 to 16.1 fF for d = 0.00556. Shown by
+``signoff sim signoff/benpnp.toml ringdown --corner typical --samples 0``
+with the core extracted, before and after each change.

@@ -10,7 +10,19 @@ benpnp is a second-order bandpass delta-sigma modulator, delivered as a hard mac
  IBIAS, PD ──► bias ──► OTA and CMFB biases, VOCM, idelay (strobe delay)
 ```
 
-Every block is a hand-written SPICE subcircuit in `circuits/`, simulated at transistor level in ngspice on the kit's sg13_lv devices and cap_cmim capacitors, with estimated wire loads and plate parasitics. `circuits/benpnp.sp` connects them, 631 MOSFETs in all (resonator 224, clock generator 233, DAC driver 60, CMFB 39, comparator 34, bias 28, OTA 11). The wake-up sequencer, the real-number model and the layout are not built yet (see [Open items](#open-items)).
+Every block is a hand-written SPICE subcircuit in `circuits/`, simulated at transistor level in ngspice on the kit's sg13_lv devices and cap_cmim capacitors. The resonator, the OTA and the CMFB are drawn by klayout.db scripts in `layout/` (`make layout`, GDS under `build/gds/`), pass DRC and LVS, and are simulated from their capacitance-only extraction. The bias, comparator, DAC driver and clock generator are simulated as schematics with estimated wire loads. `circuits/benpnp.sp` connects them, 631 MOSFETs in the schematics (resonator 224, clock generator 233, DAC driver 60, CMFB 39, comparator 34, bias 28, OTA 11). Magic extracts every gate finger as its own device, so the whole macro with the drawn core extracted holds 860 MOSFET instances (resonator 284, OTA 180, CMFB 39). The wake-up sequencer and the real-number model are not built yet (see [Open items](#open-items)).
+
+## Layout
+
+| block | size | area | layout |
+|---|---|---|---|
+| resonator | 429.6 x 216.5 um | 93,004 um² | ![resonator](doc/resonator_layout.png) |
+| OTA | 31.7 x 110.5 um | 3,497 um² | ![OTA](doc/ota_layout.png) |
+| CMFB | 36.4 x 43.0 um | 1,563 um² | ![CMFB](doc/cmfb_layout.png) |
+
+The areas are signoff's `area_um2` figures of the last CI run. The resonator holds each branch (path 0 to 2, side p and n) in one cluster of two rows of five 8.1 um MIM units, Cs and Cd alternating in both rows, with its loss capacitor and its two bootstrapped node-A switches directly above it. Node A is strapped on TopMetal1 between neighbouring units only. The six clusters are identical copies in one row, separated by grounded dummy columns, inside one ring of dummy units. Units of different paths are therefore not interleaved, so the paths match by identical surroundings and not by a common centroid. An array that interleaved the paths needed long joins between each branch's halves, which put 66 fF on each node A, half of it coupling between the node-A nets, and the ring-down then grew (see the design failures). Each branch's bottom-plate switches sit under its own cluster, and every analog net in the routing channel and both bands has a grounded line beside it.
+
+Extraction (`signoff extract signoff/resonator.toml resonator`) gives each of the six node-A nets 23.73 fF, of which 12.96 fF is to vss and 8.64 fF to its own bottom plates (about 0.86 fF per unit, from the cap_cmim itself), with no capacitance between node-A nets. The six nets agree within 0.001 fF. The OTA's input pair and each matched pair of current sources are interdigitated in rows with the folding nodes on short tracks. Its top current sources keep 15 um fingers and its tail 4 um fingers, because in the kit's model the current per um of width changes with the finger width, and the bias block's reference devices have those widths. The CMFB's sense and refresh capacitors are placed in mirror image about the block's axis, one set a side.
 
 ## Results
 
@@ -62,7 +74,7 @@ The nearest figures to their limits at the crossings are the smallest cascode Vd
 
 ## Loss capacitor
 
-The resonator's loss is d = 1/Adc + (Cl - Cpa)/C, with C = Cs + Cd + Cl on node A (about 1.01 pF) and Cpa the parasitic on node A that follows the output. Cl is 8.0 fF (2.26 um square), wired from node A to out (R16). With the reworked bootstrapped switches (R17, R18) the `ringdown` bench of the last CI run gives d = 0.00552 at typical, 0.00672 at slow and 0.00504 at fast, which puts Cpa at about 4.6 fF at typical (3.4 fF at slow, 5.2 fF at fast). d stays inside 0.002 to 0.008 at every corner, so Cl was not changed. The two impulse amplitudes agree within 0.00025.
+The resonator's loss is d = 1/Adc + (Cl - Cpa)/C, with C = Cs + Cd + Cl on node A (about 1.01 pF) and Cpa the parasitic on node A that follows the output. Cl is wired from node A to out (R16). On the schematic Cl was 8.0 fF (2.26 um square), with Cpa about 4.6 fF at typical. The drawn wiring adds about 13 fF from node A to vss. With Cl at 20.7 fF (3.66 um) the `ringdown` bench with the drawn core extracted gave d = 0.0101 at typical, so Cl was cut by 4.6 fF to 16.1 fF (3.22 um square), which gave d = 0.00556 and d_small = 0.00548 at typical (`signoff sim signoff/benpnp.toml ringdown --corner typical --samples 0`, extracted core). The corners and mismatch samples are in the results above.
 
 ## Simulation cost and Newton stops
 
