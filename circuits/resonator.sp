@@ -82,9 +82,9 @@ xcd4 a bd cap_cmim w=8.1u l=8.1u
 xcd5 a bd cap_cmim w=8.1u l=8.1u
 * Wire the loss capacitor to out. Its far plate is on out in both the sample and
 * the feedback role, and node A floats in hold, so switches there change nothing.
-* 16.1 fF: with the core extracted, 20.7 fF gave d = 0.0101 at typical, and
-* dd/dCl = 1/C with C about 1.01 pF, so 4.6 fF less puts d near 0.0055
-xcl a out cap_cmim w=3.22u l=3.22u
+* 14.6 fF: extracted, 20.7 fF gave d = 0.0101 at typical and 16.1 fF gave
+* d = 0.0056 at typical but 0.0097 at slow, so 1.5 fF less centres the corners
+xcl a out cap_cmim w=3.07u l=3.07u
 
 * node A switches, bottom plates cleared by the B-side phase of the same role
 xa0 a out drive0 sb vdd vss resonator_switch

@@ -24,7 +24,7 @@ TRACK_WIDTH = 0.26
 # unit pitch, unit and loss capacitor sides
 PITCH = 9.6
 UNIT = 8.1
-LOSS = 3.22
+LOSS = 3.07
 STRAP = 1.64
 
 BRANCHES = ["p0", "n0", "p1", "n1", "p2", "n2"]

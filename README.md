@@ -88,7 +88,7 @@ CI has to fit in 200 CPU-minutes, so that a 2-core machine finishes inside its 1
 | same, with the long-channel delay stages | 650 | 2 ns | 799 | 131 |
 | stress deck to 3 us, typical, with the strobe's edges placed on time points by a source (diagnostic copy) | 650 | 2 ns | 1022 | |
 
-With the 0.1 ns limit the whole-macro benches of the specification come to about 9,300 samples, some 600 CPU-minutes. CI runs the block benches, `powerdown`, `wakeup` and `ringdown` (three corners, eight mismatch samples and the two planted faults, about 9 CPU-minutes a run), and `supply`, `modulator` and `spectrum` stay in `benches/long.toml`. The ring-down record ends after 37 ring samples, whose fit, tried on the earlier 2.2 us records cut short, gave d within 0.00002 of the whole records at the corners and within 0.0003 over the mismatch samples. Even without a step limit a sample would cost about 700 to 1000 iterations, because about 97 of its 120 accepted time points fall in the first 4 ns after each CLK edge, where the clock generator's cascade, the bootstrap drives and the OTA's settling follow one another.
+With the 0.1 ns limit the whole-macro benches of the specification come to about 9,300 samples, some 600 CPU-minutes. CI runs the block benches, `powerdown`, `wakeup` and `ringdown`, and `supply`, `modulator` and `spectrum` stay in `benches/long.toml`. The ring-down takes both impulse amplitudes in one record of 110 samples, with RST raised for 100 ns between them, where two records of 70 samples each were run before. At typical on the schematic this gave d within 0.000003 and d_small within 0.000007 of the two records, with 22 % fewer Newton iterations. Each ring lasts 37 samples, whose fit, tried on the earlier 2.2 us records cut short, gave d within 0.00002 of the whole records at the corners and within 0.0003 over the mismatch samples. A 0.2 ns step limit cost 17 % fewer iterations but stopped two of eight mismatch samples. With the drawn core extracted a ring-down costs about 1.43 times the schematic's CPU time at typical (733 s against 513 s for the same 110 samples, the two runs side by side on an otherwise idle machine, the extracted one with the 20.7 fF loss capacitor), because Magic writes every gate finger as its own device and the macro then holds 860 MOSFET instances instead of 631. Even without a step limit a sample would cost about 700 to 1000 iterations, because about 97 of its 120 accepted time points fall in the first 4 ns after each CLK edge, where the clock generator's cascade, the bootstrap drives and the OTA's settling follow one another.
 
 A step limit of 0.5 ns or more is not yet possible. `make stress` runs the modulator's tone for 10 us with a 2 ns limit at the three corners and the five crossings. Its last run, on the present circuits, stopped at every one of them, between 0.93 and 1.51 us, each at the first strobes after the RST release ("timestep too small ... trouble with node vdd"):
 
@@ -132,11 +132,11 @@ Samples are taken on both CLK edges. A difference between the two CLK halves alt
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`. The whole-macro benches include `benches/harness.sp`, which drives the supply through 0.5 ohm, the references through 10 ohm, CLK through 50 ohm with 100 ps edges, PD and RST through 1 kohm, and IBIAS from a PMOS mirror on its own bench supply. They start from zero (`uic`), a supply ramp with PD high, and limit the time step to 0.1 ns. The figures of the waveform benches come from `measure/` (a post step of signoff), whose tests in `tests/` run on synthetic records in `tests/cases/`.
+Each bench is a plain ngspice deck in `benches/`. The whole-macro benches include `benches/harness.sp`, which drives the supply through 0.5 ohm, the references through 10 ohm, CLK through 50 ohm with 100 ps edges, PD and RST through 1 kohm, and IBIAS from a PMOS mirror on its own bench supply. They start from zero (`uic`), a supply ramp with PD high, and limit the time step to 0.1 ns. The drawn resonator, OTA and CMFB come from their extraction in every configuration that lists their layout. The `bootstrap` bench instantiates the resonator's switch and drive subcircuits from `circuits/resonator.sp`, which lost their estimated wire loads when the resonator was drawn, so that bench sees no wiring on them. The figures of the waveform benches come from `measure/` (a post step of signoff), whose tests in `tests/` run on synthetic records in `tests/cases/`.
 
 | bench | circuit | figures | in CI |
 |---|---|---|---|
-| `stability` | OTA, CMFB and bias with the resonator itself, its phases held (one path feeding back, one sampling, one holding), Tian probe | `dm_phase_margin_deg`, `cm_phase_margin_deg` | yes |
+| `stability` | OTA, CMFB and bias with the resonator itself, its phases held (one path feeding back, one sampling, one holding), Tian probe | `dm_phase_margin_deg`, `cm_phase_margin_deg` | yes, also in `signoff/ota.toml` and `signoff/cmfb.toml` |
 | `ota_headroom` | OTA buffer with the outputs at VOCM ± 0.19 V plus a 90 mV kick | `tail_vds_min_mv`, `cascode_vds_min_mv` | yes |
 | `clocks` | clock generator alone with its real loads (bootstrapped switches and their drives on the A lines), PD released in either CLK half | edge separations, `order_errors_high`, `order_errors_low`, `half_skew_ps`, `strobe_delay_ns` | yes |
 | `comparator` | comparator driven through 1 kohm and 1.4 pF at three common modes, and in power-down | `resolve_ns`, `valid_fall_ns`, `offset_mv`, `kickback_mv` | yes |
@@ -144,7 +144,7 @@ Each bench is a plain ngspice deck in `benches/`. The whole-macro benches includ
 | `bootstrap` | six bootstrapped switches on three drives, 1 pF loads, channels 0.3, 0.6, 0.9 V, the clock generator's phase timing | `vgs_boost_min_mv`, `vmax_terminal_mv`, `ron_ohm`, turn-on charge | yes |
 | `powerdown` | whole macro with PD high and CLK running | `idd_ua` | yes (fast) |
 | `wakeup` | whole macro from PD release, RST 16 clocks later | `bias_error_pct` (supply current over two CLK periods against its settled value), `ocm_error_mv` | yes |
-| `ringdown` | whole macro with REFP = REFN = VCM, one-sample impulse at 50 % and 10 % of full scale, 37 ring samples | `d`, `f0_mhz`, `d_small`, `f0_small_mhz` | yes |
+| `ringdown` | whole macro with REFP = REFN = VCM, one record: a one-sample impulse at 10 % of full scale, RST for 100 ns, then one at 50 %, each followed by 37 ring samples | `d`, `f0_mhz`, `d_small`, `f0_small_mhz` | yes |
 | `supply` | same, input tone then 20 mVpp VDD tone at 10.078125 MHz, joint tone and ring fit | `rejection_db` | no |
 | `modulator` | whole macro, -6 dBFS at 10.078125 MHz, last 512 decisions, Hann, bin 129 | `gain_db`, `power_mw`, `iterations_per_sample`, `timepoints_per_sample` | no |
 | `spectrum` | whole macro, last 2048 decisions | `sndr_db` | no |
