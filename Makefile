@@ -43,8 +43,11 @@ DRAWN := resonator ota cmfb
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
+# The kit's PCell library writes a preprocessed module under TMPDIR and deletes it,
+# so each layout gets its own folder to keep parallel runs apart.
 build/gds/%.gds: layout/%.py layout/kit.py
-	$(KLAYOUT) -rd output=$@ -rd png=doc/$*_layout.png -r $<
+	mkdir -p build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) -rd output=$@ -rd png=doc/$*_layout.png -r $<
 
 # everything CI runs
 check: deps test layout signoff

@@ -421,3 +421,17 @@ bands. The ring-down then fitted, with d = 0.0101 at typical, and the loss
 capacitor was cut from 20.7 to 16.1 fF for d = 0.00556. Shown by
 ``signoff sim signoff/benpnp.toml ringdown --corner typical --samples 0``
 with the core extracted, before and after each change.
+
+Layout faults fail to build when signoff builds them side by side
+-----------------------------------------------------------------
+
+In the clean-clone CI run the builds of two resonator faults failed
+(``AttributeError: module 'sg13g2_pycell_lib.ihp.rfcmim_code' has no
+attribute 'rfcmim'`` and ``No such file or directory:
+'/tmp/rfcmim_code_pre.py'``), so signoff counted neither as caught. The kit's
+PCell library writes each preprocessed PCell module to the same file under
+the temporary folder and deletes it after loading, and signoff builds the
+faults' copies at the same time, so one KLayout run deleted the file that
+another was reading. The Makefile now gives every layout its own TMPDIR under
+``build/tmp``. Three concurrent ``make -B build/gds/resonator.gds`` runs in
+separate copies then all wrote the layout.

@@ -10,7 +10,7 @@ benpnp is a second-order bandpass delta-sigma modulator, delivered as a hard mac
  IBIAS, PD ──► bias ──► OTA and CMFB biases, VOCM, idelay (strobe delay)
 ```
 
-Every block is a hand-written SPICE subcircuit in `circuits/`, simulated at transistor level in ngspice on the kit's sg13_lv devices and cap_cmim capacitors. The resonator, the OTA and the CMFB are drawn by klayout.db scripts in `layout/` (`make layout`, GDS under `build/gds/`), pass DRC and LVS, and are simulated from their capacitance-only extraction. The bias, comparator, DAC driver and clock generator are simulated as schematics with estimated wire loads. `circuits/benpnp.sp` connects them, 631 MOSFETs in the schematics (resonator 224, clock generator 233, DAC driver 60, CMFB 39, comparator 34, bias 28, OTA 11). Magic extracts every gate finger as its own device, so the whole macro with the drawn core extracted holds 860 MOSFET instances (resonator 284, OTA 180, CMFB 39). The wake-up sequencer and the real-number model are not built yet (see [Open items](#open-items)).
+Every block is a hand-written SPICE subcircuit in `circuits/`, simulated at transistor level in ngspice on the kit's sg13_lv devices and cap_cmim capacitors. The resonator, the OTA and the CMFB are drawn by klayout.db scripts in `layout/` (`make layout`, GDS under `build/gds/`, which needs KLayout with the kit's PCell library), pass DRC and LVS, and are simulated from their capacitance-only extraction. The bias, comparator, DAC driver and clock generator are simulated as schematics with estimated wire loads. `circuits/benpnp.sp` connects them, 631 MOSFETs in the schematics (resonator 224, clock generator 233, DAC driver 60, CMFB 39, comparator 34, bias 28, OTA 11). Magic extracts every gate finger as its own device, so the whole macro with the drawn core extracted holds 860 MOSFET instances (resonator 284, OTA 180, CMFB 39). The wake-up sequencer and the real-number model are not built yet (see [Open items](#open-items)).
 
 ## Layout
 
@@ -26,7 +26,7 @@ Extraction (`signoff extract signoff/resonator.toml resonator`) gives each of th
 
 ## Results
 
-All figures come from the schematic (transistor level with estimated wire loads). Nothing is extracted yet. The block rows and the power-down, wake-up and ring-down rows come from the last CI run (`signoff run signoff/benpnp.toml`, see [CPU time](#cpu-time)). The whole-macro rows that CI does not run come from `signoff sim benches/long.toml BENCH --corner CORNER --samples 0`, on the present circuits unless the row says otherwise. Corners: typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C), fast (ff, 1.32 V, 85 C).
+The column "netlist" says where each figure comes from. "Extracted core" means the resonator, OTA and CMFB from their extracted layouts and the bias, comparator, DAC driver and clock generator as schematics with estimated wire loads. "Schematic" means every block from its schematic, on the circuits before the core was drawn, where the row says so. The rows marked CI come from the last CI run (`signoff run` on `signoff/benpnp.toml`, `resonator.toml`, `ota.toml` and `cmfb.toml`, see [CPU time](#cpu-time)). signoff holds every row whose bench contains one of the undrawn blocks open (see [Open items](#open-items)) and judges its figures on these netlists. The whole-macro rows that CI does not run come from `signoff sim benches/long.toml BENCH --corner CORNER --samples 0`, on the schematics before the core was drawn. Corners: typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C), fast (ff, 1.32 V, 85 C).
 
 | row | limit | typical | slow | fast | run |
 |---|---|---|---|---|---|
@@ -74,7 +74,7 @@ The nearest figures to their limits at the crossings are the smallest cascode Vd
 
 ## Loss capacitor
 
-The resonator's loss is d = 1/Adc + (Cl - Cpa)/C, with C = Cs + Cd + Cl on node A (about 1.01 pF) and Cpa the parasitic on node A that follows the output. Cl is wired from node A to out (R16). On the schematic Cl was 8.0 fF (2.26 um square), with Cpa about 4.6 fF at typical. The drawn wiring adds about 13 fF from node A to vss. With Cl at 20.7 fF (3.66 um) the `ringdown` bench with the drawn core extracted gave d = 0.0101 at typical, so Cl was cut by 4.6 fF to 16.1 fF (3.22 um square), which gave d = 0.00556 and d_small = 0.00548 at typical (`signoff sim signoff/benpnp.toml ringdown --corner typical --samples 0`, extracted core). The corners and mismatch samples are in the results above.
+The resonator's loss is d = 1/Adc + (Cl - Cpa)/C, with C = Cs + Cd + Cl on node A (about 1.01 pF) and Cpa the parasitic on node A that follows the output. Cl is wired from node A to out (R16). On the schematic Cl was 8.0 fF (2.26 um square), with Cpa about 4.6 fF at typical. The drawn wiring adds about 13 fF from node A to vss. With Cl at 20.7 fF (3.66 um) the `ringdown` bench with the drawn core extracted gave d = 0.0101 at typical, so Cl was cut by 4.6 fF to 16.1 fF (3.22 um square), which gave d = 0.00556 and d_small = 0.00548 at typical (`signoff sim signoff/benpnp.toml ringdown --corner typical --samples 0`, extracted core). With the resonator extracted alone (`signoff run signoff/resonator.toml`) that capacitor gave d = 0.00542 at typical, 0.00970 at slow and 0.00409 at fast, so the slow corner sat 0.0003 inside the limit. The extracted wiring does not scale with the MIM corner as Cs, Cd and Cl do. Cl is now 14.6 fF (3.07 um square), 1.5 fF less, which by the measured slope of 1/C should put d near 0.0041 at typical, 0.0083 at slow and 0.0027 at fast. The figures of the last CI run are in the results above.
 
 ## Simulation cost and Newton stops
 
@@ -105,11 +105,11 @@ On a fresh machine of this project's kind, two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make run` | installs the Python packages if needed, simulates the modulator at typical (`modulator` bench of `benches/long.toml`, about 55 minutes), prints its figures and writes the spectrum of its last 512 decisions to `doc/spectrum.png` |
-| `make check` | installs the Python packages if needed, runs the measurement tests and then `signoff run signoff/benpnp.toml` |
+| `make check` | installs the Python packages if needed, runs the measurement tests, draws the three layouts and then runs `signoff run` on `signoff/resonator.toml`, `ota.toml`, `cmfb.toml` and `benpnp.toml` |
 
 `make bench BENCH=clocks CORNER=slow` runs one CI bench at one corner while you design. `make long CORNER=typical` runs the whole-macro benches that CI does not run, `make spectrum` runs the 2048-decision SNDR record (about 2.5 hours), `make stress` runs the Newton-stop stress and `make crossings` the block benches at the crossings. `make run CORNER=fast` runs the main job at another corner.
 
-The project needs these tools, which it does not install: the sign-off command `signoff`, ngspice 45 with the kit's OSDI models, and the IHP SG13G2 PDK under `$PDK_ROOT`. It needs Python 3 with numpy, matplotlib and pytest (`requirements.txt`), which `make` installs from PyPI.
+The project needs these tools, which it does not install: the sign-off command `signoff`, ngspice 45 with the kit's OSDI models, KLayout 0.30 with Python (`.ci/run` installs the distribution's package if `klayout` is missing), and the IHP SG13G2 PDK under `$PDK_ROOT`. It needs Python 3 with numpy, matplotlib and pytest (`requirements.txt`), which `make` installs from PyPI.
 
 `signoff` is the project's sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`, which `signoff run` prints. `signoff/benpnp.limits.toml` is a copy of the locked specification limits and must not be edited here.
 
@@ -168,6 +168,6 @@ The last CI run (tests and `signoff run` on the benches marked "yes", with 14 `r
 
 ## Open items
 
-Every row that is not met and every part not built yet stands in `signoff/pending` with its reason. In short: at about 4 s of CPU a sample the supply, modulator and spectrum benches stay outside CI, and a step limit above 0.1 ns still ends runs with a Newton stop at the strobe. Outside CI the supply rejection is met at all three corners and over three mismatch samples, the bitstream gain at all three corners and the power at typical. The bootstrap's terminal voltage is 1357.6 mV at fast against 1320 mV, from switching overshoot with VDD at the limit. The power-down current (a stretch row) is 1.9 uA at fast, 1.2 uA of it in the clock generator. The real-number model, the wake-up sequencer, the layout and the model, layout and logic faults are not built yet. Two resonator faults run in CI on the `ringdown` bench: `tests/faults/cl_on_vcm.patch` (the loss capacitor's far plate on vcm), which drives d below zero, and `tests/faults/a_drive_swap.patch` (the two node-A drives of one branch swapped), which leaves no ring that the fit accepts. signoff counts only a row that goes from pass to fail as caught, so the second stands in `signoff/pending` with a 'tool:' reason.
+Every row that is not met and every part not built yet stands in `signoff/pending` with its reason. With the resonator, OTA and CMFB drawn, signoff holds open every row whose bench contains a block that is not drawn yet (bias, comparator, DAC driver, clock generator), which is every row but the bootstrap's, and judges the row's figures on the same netlists as its `ROW/schematic` item. Those items still gate CI. At about 4 s of CPU a sample the supply, modulator and spectrum benches stay outside CI, and they were not run on the extracted core, and a step limit above 0.1 ns still ends runs with a Newton stop at the strobe. Outside CI, on the schematics before the core was drawn, the supply rejection is met at all three corners and over three mismatch samples, the bitstream gain at all three corners and the power at typical. The bootstrap's terminal voltage is over 1320 mV at fast, from switching overshoot with VDD at the limit. The power-down current (a stretch row) is 1.9 uA at fast on the earlier circuits, 1.2 uA of it in the clock generator. The real-number model, the wake-up sequencer and the model and logic faults are not built yet. Three resonator faults run in CI in `signoff/resonator.toml`: `tests/faults/cl_on_vcm.patch` (the loss capacitor's far plate on vcm, in the schematic and the layout), which drives d below zero, `tests/faults/unit_wrong_plate.patch` (one Cs unit's bottom plate strapped to bd in the layout alone), which LVS catches, and `tests/faults/a_drive_swap.patch` (the two node-A drives of one branch swapped, in the schematic and the layout), which leaves no ring that the fit accepts. signoff counts only an item that goes from pass to fail as caught, so the last stands in `signoff/pending` with a 'tool:' reason.
 
 Design failures met so far are in `doc/failures.rst`, and the design review is in `doc/design_review.rst`.
