@@ -26,36 +26,40 @@ Extraction (`signoff extract signoff/resonator.toml resonator`) gives each of th
 
 ## Results
 
-The column "netlist" says where each figure comes from. "Extracted core" means the resonator, OTA and CMFB from their extracted layouts and the bias, comparator, DAC driver and clock generator as schematics with estimated wire loads. "Schematic" means every block from its schematic, on the circuits before the core was drawn, where the row says so. The rows marked CI come from the last CI run (`signoff run` on `signoff/benpnp.toml`, `resonator.toml`, `ota.toml` and `cmfb.toml`, see [CPU time](#cpu-time)). signoff holds every row whose bench contains one of the undrawn blocks open (see [Open items](#open-items)) and judges its figures on these netlists. The whole-macro rows that CI does not run come from `signoff sim benches/long.toml BENCH --corner CORNER --samples 0`, on the schematics before the core was drawn. Corners: typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C), fast (ff, 1.32 V, 85 C).
+The column "netlist" says where each figure comes from. "Extracted core" means the resonator, OTA and CMFB from their extracted layouts and the bias, comparator, DAC driver and clock generator as schematics with estimated wire loads. "Schematic" means every block from its schematic, on the circuits before the core was drawn, where the row says so. The rows marked CI come from the last CI run (`signoff run` on `signoff/benpnp.toml`, `resonator.toml`, `ota.toml` and `cmfb.toml`, see [CPU time](#cpu-time)). In the drawn blocks' own configurations signoff holds every row whose bench contains an undrawn block open (see [Open items](#open-items)) and judges its figures on these netlists. The whole-macro rows that CI does not run come from `signoff sim benches/long.toml BENCH --corner CORNER --samples 0`, on the schematics before the core was drawn. Corners: typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C), fast (ff, 1.32 V, 85 C).
 
-| row | limit | typical | slow | fast | run |
-|---|---|---|---|---|---|
-| differential phase margin | >= 60 deg | 82.8 | 75.0 | 79.6 | `stability` |
-| common-mode phase margin | >= 45 deg | 96.7 | 99.4 | 96.1 | `stability` |
-| resonator loss d, large / small impulse | 0 to 0.01 | 0.00552 / 0.00540 | 0.00672 / 0.00674 | 0.00504 / 0.00482 | `ringdown` |
-| resonance | 9.95 to 10.05 MHz | 9.991 | 9.991 | 9.993 | `ringdown` |
-| resonator loss d, 8 mismatch samples at typical | 0 to 0.01 | 0.00545 to 0.00560 (small impulse 0.00537 to 0.00566) | | | `ringdown` |
-| resonance, 8 mismatch samples at typical | 9.95 to 10.05 MHz | 9.990 to 9.992 | | | `ringdown` |
-| bitstream gain, -6 dBFS at 10.078 MHz | within 1 dB | -0.037 dB | -0.06 dB (earlier circuits) | -0.03 dB (earlier circuits) | `modulator` of `benches/long.toml`, not in CI |
-| power while converting | <= 1.2 mW at typical | 0.549 mW | 0.425 mW (earlier circuits, not judged) | 0.687 mW (earlier circuits, not judged) | same `modulator` runs |
-| wake-up: supply current 1 us after PD release | within 1 % | 0.37 % | 0.11 % | 0.18 % | `wakeup` |
-| wake-up: output common mode 1 us after PD release | within 10 mV | 4.6 mV | 1.1 mV | 5.4 mV | `wakeup` |
-| supply rejection, 20 mVpp VDD tone | >= 40 dB | 58.9 dB | 62.0 dB | 89.5 dB | `supply` of `benches/long.toml`, not in CI |
-| supply rejection, 3 mismatch samples at typical | >= 40 dB | 57.3 to 67.2 dB | | | `supply` of `benches/long.toml` with `--samples 3` |
-| SNDR | >= 42 dB at typical | 66 dB (earlier circuits) | | | `spectrum` of `benches/long.toml`, not in CI |
-| power-down current (stretch) | <= 1 uA at fast | | | 1.88 uA | `powerdown` (judged at fast only) |
-| OTA tail Vds at full swing plus kick (project) | >= 100 mV | 250 | 133 | 370 | `ota_headroom` |
-| smallest cascode Vds (project) | >= 80 mV | 151 | 125 | 171 | `ota_headroom` |
-| bootstrapped Vgs, channel 0.3 to 0.9 V (project) | >= 972 mV | 1139 | 1028 | 1247 | `bootstrap` |
-| largest bootstrap terminal voltage (project) | <= 1320 mV | 1258 | 1169 | 1358 | `bootstrap` (not met at fast) |
-| F, S, H order errors after PD release, either CLK half (project) | 0 | 0 | 0 | 0 | `clocks` |
-| S-path A opens before F-path A (project) | >= 100 ps | 263 | 422 | 188 | `clocks` |
-| F-path A opens before the B switches (project) | >= 100 ps | 251 | 443 | 160 | `clocks` |
-| all-open gap (project) | >= 100 ps | 1046 | 2049 | 585 | `clocks` |
-| half-period skew of the sampling edge (project) | <= 15 ps | 1.1 | 6.2 | 4.6 | `clocks` |
-| comparator decision, 1 mV input (project) | <= 4 ns | 2.15 | 3.34 | 1.81 | `comparator` |
-| valid low after the strobe falls (project) | <= 0.2 ns | 0.097 | 0.141 | 0.073 | `comparator` |
-| DAC break-before-make (project) | >= 20 ps | 88.7 | 144.8 | 60.3 | `dac_driver` |
+| row | limit | typical | slow | fast | netlist | run |
+|---|---|---|---|---|---|---|
+| differential phase margin | >= 60 deg | 81.87 | 80.53 | 80.2 | extracted core | `stability` (CI) |
+| differential phase margin, OTA config | >= 60 deg | 82.17 | 74.74 | 79 | OTA extracted | `stability` of `signoff/ota.toml` (CI) |
+| common-mode phase margin | >= 45 deg | 95.11 | 95.69 | 94.78 | extracted core | `stability` (CI) |
+| common-mode phase margin, CMFB config | >= 45 deg | 97.07 | 99.24 | 96.53 | CMFB extracted | `stability` of `signoff/cmfb.toml` (CI) |
+| resonator loss d | 0 to 0.01 | 0.004161 | 0.008699 | 0.002864 | extracted core | `ringdown` (CI) |
+| resonator loss d, resonator config | 0 to 0.01 | 0.004017 | 0.008313 | 0.002691 | resonator extracted | `ringdown` of `signoff/resonator.toml` (CI) |
+| resonance | 9.95 to 10.05 MHz | 9.99 | 10.01 | 9.988 | extracted core | `ringdown` (CI) |
+| resonator loss d, 8 mismatch samples at typical | 0 to 0.01 | 0.004087 to 0.004332 | | | extracted core | `ringdown` (CI) |
+| resonance, 8 mismatch samples at typical | 9.95 to 10.05 MHz | 9.989 to 9.991 | | | extracted core | `ringdown` (CI) |
+| wake-up: supply current 1 us after PD release | within 1 % | 0.16 | 0.0328 | 0.233 | extracted core | `wakeup` (CI) |
+| wake-up: output common mode 1 us after PD release | within 10 mV | 3.32 | 2.68 | 4.24 | extracted core | `wakeup` (CI) |
+| power-down current (stretch) | <= 1 uA at fast |  |  | 1.87 | extracted core | `powerdown` (CI, judged at fast only) |
+| OTA tail Vds at full swing plus kick (project) | >= 100 mV | 263.2 | 146.9 | 383.2 | extracted core | `ota_headroom` (CI) |
+| smallest cascode Vds (project) | >= 80 mV | 149 | 129.9 | 168.7 | extracted core | `ota_headroom` (CI) |
+| bootstrapped Vgs, channel 0.3 to 0.9 V (project) | >= 972 mV | 1146 | 1034 | 1253 | schematic | `bootstrap` (CI, switch subcircuits from the schematic without wire loads) |
+| largest bootstrap terminal voltage (project) | <= 1320 mV | 1262 | 1198 | 1361 | schematic | `bootstrap` (CI) |
+| F, S, H order errors after PD release, CLK high (project) | 0 | 0 | 0 | 0 | schematic | `clocks` (CI) |
+| F, S, H order errors after PD release, CLK low (project) | 0 | 0 | 0 | 0 | schematic | `clocks` (CI) |
+| S-path A opens before F-path A (project) | >= 100 ps | 263.1 | 422.2 | 187.9 | schematic | `clocks` (CI) |
+| F-path A opens before the B switches (project) | >= 100 ps | 250.8 | 443.1 | 160.2 | schematic | `clocks` (CI) |
+| all-open gap (project) | >= 100 ps | 1046 | 2049 | 585 | schematic | `clocks` (CI) |
+| half-period skew of the sampling edge (project) | <= 15 ps | 1.163 | 6.013 | 4.575 | schematic | `clocks` (CI) |
+| comparator decision, 1 mV input (project) | <= 4 ns | 2.149 | 3.338 | 1.814 | schematic | `comparator` (CI) |
+| valid low after the strobe falls (project) | <= 0.2 ns | 0.0974 | 0.1411 | 0.0725 | schematic | `comparator` (CI) |
+| DAC break-before-make (project) | >= 20 ps | 88.67 | 144.8 | 60.33 | schematic | `dac_driver` (CI) |
+| bitstream gain, -6 dBFS at 10.078 MHz | within 1 dB | -0.037 dB | -0.06 dB (earlier circuits) | -0.03 dB (earlier circuits) | schematic, before the core was drawn | `modulator` of `benches/long.toml`, not in CI |
+| power while converting | <= 1.2 mW at typical | 0.549 mW | 0.425 mW (earlier circuits, not judged) | 0.687 mW (earlier circuits, not judged) | schematic, before the core was drawn | same `modulator` runs |
+| supply rejection, 20 mVpp VDD tone | >= 40 dB | 58.9 dB | 62.0 dB | 89.5 dB | schematic, before the core was drawn | `supply` of `benches/long.toml`, not in CI |
+| supply rejection, 3 mismatch samples at typical | >= 40 dB | 57.3 to 67.2 dB | | | schematic, before the core was drawn | `supply` of `benches/long.toml` with `--samples 3` |
+| SNDR | >= 42 dB at typical | 66 dB (earlier circuits) | | | schematic, before the core was drawn | `spectrum` of `benches/long.toml`, not in CI |
 
 "Earlier circuits" are the runs made before the vbcp diode, CMFB switch, DAC driver and clock generator delay-stage changes of the last revision; they have not been run again. The SNDR record's bitstream is periodic with the 512-sample period of the input tone, because the simulation has no noise, so its in-band error is a set of tones rather than a noise floor.
 
@@ -161,13 +165,13 @@ CPU times are for one ngspice run on one thread of this machine.
 | `stability`, `ota_headroom`, `bootstrap`, `dac_driver` | under 10 s each |
 | `clocks`, `comparator` | about 3 to 4 min each |
 | `wakeup` | about 5 min a corner (68 samples) |
-| `ringdown` | about 9 min a run (two records of 70 samples) |
+| `ringdown` | about 9 to 11 min a run with the core extracted (one record of 110 samples) |
 | whole macro, 631 MOSFETs, 0.1 ns step limit | about 4 s a sample at typical |
 
-The last CI run (tests and `signoff run` on the benches marked "yes", with 14 `ringdown` runs for the corners and mismatch samples and 6 for the two planted faults) took 29 min 36 s of wall time and 197.8 min of CPU (user plus system) on 8 cores, run as `bash .ci/run` on a clean clone with an empty HOME. It ended in SIGNOFF OPEN. That is just inside the 200 CPU-minutes that CI may use, so no further whole-macro run fits in CI until the cost of a sample falls.
+The last CI run (`bash .ci/run` on a clean clone with an empty HOME, 8 cores: tests, the three layouts and `signoff run` on `signoff/resonator.toml`, `ota.toml`, `cmfb.toml` and `benpnp.toml`) took 57 min 39 s of wall time and 237.2 min of CPU (user plus system). That is over the 200 CPU-minutes that CI may use, and over the 45-minute wall-time aim. The resonator configuration alone took 27 minutes of wall time, because signoff runs its three faults one after another, each on three cores. With the drawn core extracted a whole-macro run costs about 1.43 times its schematic. The run ended in SIGNOFF FAIL for two reasons, both mended after it and not yet run again in a whole CI run. Two resonator faults failed to build (see the design failures, TMPDIR), and the rows of `signoff/benpnp.toml` had pending rows although that configuration (kind models) met them on the extracted core, so signoff asked for those rows to be removed. After the mend `signoff run signoff/resonator.toml --only faults` built all three faults, and the loss-capacitor fault drove d to -0.0257 at typical and -0.0209 at slow.
 
 ## Open items
 
-Every row that is not met and every part not built yet stands in `signoff/pending` with its reason. With the resonator, OTA and CMFB drawn, signoff holds open every row whose bench contains a block that is not drawn yet (bias, comparator, DAC driver, clock generator), which is every row but the bootstrap's, and judges the row's figures on the same netlists as its `ROW/schematic` item. Those items still gate CI. At about 4 s of CPU a sample the supply, modulator and spectrum benches stay outside CI, and they were not run on the extracted core, and a step limit above 0.1 ns still ends runs with a Newton stop at the strobe. Outside CI, on the schematics before the core was drawn, the supply rejection is met at all three corners and over three mismatch samples, the bitstream gain at all three corners and the power at typical. The bootstrap's terminal voltage is over 1320 mV at fast, from switching overshoot with VDD at the limit. The power-down current (a stretch row) is 1.9 uA at fast on the earlier circuits, 1.2 uA of it in the clock generator. The real-number model, the wake-up sequencer and the model and logic faults are not built yet. Three resonator faults run in CI in `signoff/resonator.toml`: `tests/faults/cl_on_vcm.patch` (the loss capacitor's far plate on vcm, in the schematic and the layout), which drives d below zero, `tests/faults/unit_wrong_plate.patch` (one Cs unit's bottom plate strapped to bd in the layout alone), which LVS catches, and `tests/faults/a_drive_swap.patch` (the two node-A drives of one branch swapped, in the schematic and the layout), which leaves no ring that the fit accepts. signoff counts only an item that goes from pass to fail as caught, so the last stands in `signoff/pending` with a 'tool:' reason.
+Every row that is not met and every part not built yet stands in `signoff/pending` with its reason. In `signoff/resonator.toml`, `ota.toml` and `cmfb.toml` (kind analog) signoff holds each row open while a block of its bench is not drawn yet (bias, comparator, DAC driver, clock generator), and judges the row's figures on the same netlists as its `ROW/schematic` item, which still gates CI. `signoff/benpnp.toml` judges its rows on the extracted core with those blocks as schematics. At about 4 s of CPU a sample the supply, modulator and spectrum benches stay outside CI, and they were not run on the extracted core, and a step limit above 0.1 ns still ends runs with a Newton stop at the strobe. Outside CI, on the schematics before the core was drawn, the supply rejection is met at all three corners and over three mismatch samples, the bitstream gain at all three corners and the power at typical. The bootstrap's terminal voltage is over 1320 mV at fast, from switching overshoot with VDD at the limit. The power-down current (a stretch row) is 1.9 uA at fast on the earlier circuits, 1.2 uA of it in the clock generator. The real-number model, the wake-up sequencer and the model and logic faults are not built yet. Three resonator faults run in CI in `signoff/resonator.toml`: `tests/faults/cl_on_vcm.patch` (the loss capacitor's far plate on vcm, in the schematic and the layout), which drives d below zero, `tests/faults/unit_wrong_plate.patch` (one Cs unit's bottom plate strapped to bd in the layout alone), which LVS catches, and `tests/faults/a_drive_swap.patch` (the two node-A drives of one branch swapped, in the schematic and the layout), which leaves no ring that the fit accepts. signoff counts only an item that goes from pass to fail as caught, so the last stands in `signoff/pending` with a 'tool:' reason.
 
 Design failures met so far are in `doc/failures.rst`, and the design review is in `doc/design_review.rst`.
