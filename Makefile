@@ -11,29 +11,30 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 .PHONY: run spectrum long stress crossings layout check test signoff deps lock bench cases clean
 
 # the modulator at one corner, with the spectrum of its 512 decisions
-run: deps
+run: deps layout
 	signoff sim $(LONG) modulator --corner $(CORNER) --samples 0 --out build/run
 	$(PYTHON) -m measure.plot build/run/spec/modulator/$(CORNER)/bits.txt doc/spectrum.png \
-		--title "schematic, $(CORNER), 512 decisions"
+		--title "extracted core, $(CORNER), 512 decisions"
 
 # the 2048-decision SNDR record, several hours at 0.1 ns steps
-spectrum: deps
+spectrum: deps layout
 	signoff sim $(LONG) spectrum --corner $(CORNER) --samples 0 --out build/spectrum
 	$(PYTHON) -m measure.plot build/spectrum/spec/spectrum/$(CORNER)/bits.txt doc/spectrum.png \
-		--title "schematic, $(CORNER)"
+		--title "extracted core, $(CORNER)"
 
 # the whole-macro benches that do not fit in CI yet, at one corner
-long: deps
+long: deps layout
 	for bench in supply modulator; do \
 		signoff sim $(LONG) $$bench --corner $(CORNER) --samples 0 || exit 1; \
 	done
 
 # the modulator for 10 us with a 2 ns step limit at the corners and crossings; every run must go through
-stress: deps
+stress: deps layout
 	signoff sim $(CROSSINGS) stress -j 4 --corner typical,slow,fast,$(CROSSING_CORNERS) --samples 0 --out build/stress
 
-# each block's shortest bench at the crossings that CI does not run
-crossings: deps
+# the ring-down rows and each block's shortest bench at the crossings that CI does not run
+crossings: deps layout
+	signoff run $(CROSSINGS) --only spec
 	signoff sim $(CROSSINGS) stability ota_headroom clocks comparator bootstrap dac_driver \
 		--corner $(CROSSING_CORNERS) --samples 0 --out build/crossings
 

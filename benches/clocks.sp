@@ -25,19 +25,19 @@ xref idelay idelay 0 0 sg13_lv_nmos w=1u l=1u
 xdut clk pd rst idelay f0 f0b s0 s0b a00 a01 f1 f1b s1 s1b a10 a11 f2 f2b s2 s2b a20 a21
 + strobe c1 c1b c2 c2b vdd 0 clockgen
 
-* B-side switch controls with wiring: fk, fkb 200 fF, sk, skb 60 fF
+* B-side switch controls with wiring: fk, fkb 200 fF, sk, skb 100 fF
 cf0 f0 0 200f
 cf0b f0b 0 200f
-cs0 s0 0 60f
-cs0b s0b 0 60f
+cs0 s0 0 100f
+cs0b s0b 0 100f
 cf1 f1 0 200f
 cf1b f1b 0 200f
-cs1 s1 0 60f
-cs1b s1b 0 60f
+cs1 s1 0 100f
+cs1b s1b 0 100f
 cf2 f2 0 200f
 cf2b f2b 0 200f
-cs2 s2 0 60f
-cs2b s2b 0 60f
+cs2 s2 0 100f
+cs2b s2b 0 100f
 
 * ak lines: 100 fF of wiring plus the drive of the two bootstrapped switches each one serves
 vsense sense0 0 0.6

@@ -47,13 +47,13 @@ conb onb 0 10f
 .ends select_load
 xlp0 dp0 dp0b vdd select_load
 xln0 dn0 dn0b vdd select_load
-xlz0 z0 z0b vdd select_load wn=4u wp=4u
+xlz0 z0 z0b vdd select_load
 xlp1 dp1 dp1b vdd select_load
 xln1 dn1 dn1b vdd select_load
-xlz1 z1 z1b vdd select_load wn=4u wp=4u
+xlz1 z1 z1b vdd select_load
 xlp2 dp2 dp2b vdd select_load
 xln2 dn2 dn2b vdd select_load
-xlz2 z2 z2b vdd select_load wn=4u wp=4u
+xlz2 z2 z2b vdd select_load
 
 .option method=gear reltol=1e-4
 .save v(vdd) v(s0) v(s1) v(s2) v(q) v(valid) v(dp0) v(dn0) v(z0) v(dp1) v(dn1) v(z1) v(dp2) v(dn2) v(z2) v(dp0b) v(dn0b) v(z0b) i(vdd)

@@ -94,11 +94,11 @@ xa1 a vg drive1 fb vdd vss resonator_switch
 xfs bs out f fb vdd vss resonator_gate wn=7u wp=7u
 xfd bd out f fb vdd vss resonator_gate wn=7u wp=7u
 
-* input sample, 5 kohm at slow, 10 time constants in a sample
-xss bs in s sb vdd vss resonator_gate wn=3u wp=3u
+* input sample, 2 kohm at slow; out charges this path through node A, so a slow plate here is loss
+xss bs in s sb vdd vss resonator_gate wn=7u wp=7u
 
-* DAC, VCM before the decision
-xz bd vcm z zb vdd vss resonator_gate wn=4u wp=4u
+* DAC, VCM before the decision as fast as the input sample
+xz bd vcm z zb vdd vss resonator_gate wn=7u wp=7u
 xdp bd refd dp dpb vdd vss resonator_gate wn=7u wp=7u
 xdn bd refu dn dnb vdd vss resonator_gate wn=7u wp=7u
 .ends resonator_branch

@@ -182,3 +182,9 @@ CI, because at about 4 s of CPU a sample they do not fit in the CI time.
        feeding back, one sampling, one holding), the closed node-A switches'
        gates held VDD above their channel.
      - ``stability``
+   * - C1
+     - d = 0.0109 at ss, 1.08 V, 85 C, wcs passives: the sampling path's
+       bottom-plate gates settle too slowly.
+     - major
+     - Input-sample and VCM gates 7 um.
+     - ``ringdown`` at the crossings (``make crossings``)

@@ -435,3 +435,40 @@ faults' copies at the same time, so one KLayout run deleted the file that
 another was reading. The Makefile now gives every layout its own TMPDIR under
 ``build/tmp``. Three concurrent ``make -B build/gds/resonator.gds`` runs in
 separate copies then all wrote the layout.
+
+Resonator loss over 0.01 at ss, 1.08 V and 85 C
+-----------------------------------------------
+
+At ss with wcs passives, 1.08 V and 85 C the ``ringdown`` bench with the
+resonator, OTA and CMFB extracted gave d = 0.01094 and d_small = 0.01100,
+against 0.00870 at the slow corner (-20 C). CI runs the ring-down only at
+the three sign-off corners, and ``make crossings`` had no ring-down, so the
+miss went unseen. The OTA's differential loop gain falls from 52.6 to
+50.5 dB between those two corners (``stability``), which accounts for about
+0.0006.
+
+Copies of the deck at that crossing located the rest. With the CLK period
+doubled d fell to 0.00557, so most of the loss was incomplete settling and
+not leakage. With the resonator's devices alone held at -20 C (trise) d rose
+to 0.0121, so heat in the switches was not the cause. With bcs passives d was
+0.00515, because smaller capacitors settle sooner. The output was still
+moving in the last nanoseconds of each sample, and 1 ns before the edge the
+OTA input held 7e-3 of y, against 2.2e-3 with the doubled period. The new
+feedback path closes only 5.4 ns after the CLK edge there (3.2 ns at
+typical), and the output then settled with a time constant of about 4 ns.
+During that time the output also charges the sampling path through its node
+A, and that path's bottom plates reach the input and VCM through 3 um and
+4 um transmission gates, 4 to 5 kohm at slow and more when hot. Their RC
+appears on y as a slow tail, and whatever is left of it at the sampling
+instant scales the stored sample, which is loss.
+
+The input-sample and VCM switches (xss, xz) are now 7 um, the size of the
+feedback and DAC switches, in the schematic and the layout. In copies of the
+deck with the extracted devices widened, 7 um gave d = 0.0074 at the
+crossing, 10 um gave 0.0068, and widening the feedback switches 1.5 times as
+well gave 0.0080, so those stay at 7 um. The redrawn resonator passes DRC and
+LVS with the node-A nets unchanged (23.73 fF each). The loss capacitor was
+not changed, because d moved most where it was highest: 0.00759 at the
+crossing, 0.00561 at slow, 0.00407 at typical and 0.00278 at fast. Shown by
+``signoff run benches/crossings.toml --only spec`` and ``signoff sim
+signoff/benpnp.toml ringdown`` at the three corners, extracted core.

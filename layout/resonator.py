@@ -365,8 +365,8 @@ def build():
         gates = [
             ("fs", "bs", out, f"f{path}", f"f{path}b", 7, 2),
             ("fd", "bd", out, f"f{path}", f"f{path}b", 7, 2),
-            ("ss", "bs", inp, f"s{path}", f"s{path}b", 3, 1),
-            ("z", "bd", "vcm", f"z{path}", f"z{path}b", 4, 1),
+            ("ss", "bs", inp, f"s{path}", f"s{path}b", 7, 2),
+            ("z", "bd", "vcm", f"z{path}", f"z{path}b", 7, 2),
             ("dp", "bd", refd, f"dp{path}", f"dp{path}b", 7, 2),
             ("dn", "bd", refu, f"dn{path}", f"dn{path}b", 7, 2),
         ]
