@@ -26,22 +26,22 @@ Extraction (`signoff extract signoff/resonator.toml resonator`) gives each of th
 
 ## Results
 
-The column "netlist" says where each figure comes from. "Extracted core" means the resonator, OTA and CMFB from their extracted layouts and the bias, comparator, DAC driver and clock generator as schematics with estimated wire loads. "Schematic" means every block from its schematic, on the circuits before the core was drawn, where the row says so. The rows marked CI come from the last CI run (`signoff run` on `signoff/benpnp.toml`, `resonator.toml`, `ota.toml` and `cmfb.toml`, see [CPU time](#cpu-time)). In the drawn blocks' own configurations signoff holds every row whose bench contains an undrawn block open (see [Open items](#open-items)) and judges its figures on these netlists. The whole-macro rows that CI does not run come from `signoff sim benches/long.toml BENCH --corner CORNER --samples 0`, on the schematics before the core was drawn. Corners: typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C), fast (ff, 1.32 V, 85 C).
+The column "netlist" says where each figure comes from. "Extracted core" means the resonator, OTA and CMFB from their extracted layouts and the bias, comparator, DAC driver and clock generator as schematics with estimated wire loads. "Schematic" means every block from its schematic, on the circuits before the core was drawn, where the row says so. The rows marked CI come from the last CI run (`signoff run` on `signoff/benpnp.toml`, `resonator.toml`, `ota.toml` and `cmfb.toml`, see [CPU time](#cpu-time)). In the drawn blocks' own configurations signoff holds every row whose bench contains an undrawn block open (see [Open items](#open-items)) and judges its figures on these netlists. The whole-macro rows that CI does not run come from `signoff sim benches/long.toml BENCH --corner CORNER --samples 0`, with the core extracted where the row says so and otherwise on the schematics before the core was drawn. Corners: typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C), fast (ff, 1.32 V, 85 C).
 
 | row | limit | typical | slow | fast | netlist | run |
 |---|---|---|---|---|---|---|
-| differential phase margin | >= 60 deg | 81.87 | 80.53 | 80.2 | extracted core | `stability` (CI) |
-| differential phase margin, OTA config | >= 60 deg | 82.17 | 74.74 | 79 | OTA extracted | `stability` of `signoff/ota.toml` (CI) |
-| common-mode phase margin | >= 45 deg | 95.11 | 95.69 | 94.78 | extracted core | `stability` (CI) |
-| common-mode phase margin, CMFB config | >= 45 deg | 97.07 | 99.24 | 96.53 | CMFB extracted | `stability` of `signoff/cmfb.toml` (CI) |
-| resonator loss d | 0 to 0.01 | 0.004161 | 0.008699 | 0.002864 | extracted core | `ringdown` (CI) |
-| resonator loss d, resonator config | 0 to 0.01 | 0.004017 | 0.008313 | 0.002691 | resonator extracted | `ringdown` of `signoff/resonator.toml` (CI) |
-| resonance | 9.95 to 10.05 MHz | 9.99 | 10.01 | 9.988 | extracted core | `ringdown` (CI) |
-| resonator loss d, 8 mismatch samples at typical | 0 to 0.01 | 0.004087 to 0.004332 | | | extracted core | `ringdown` (CI) |
-| resonance, 8 mismatch samples at typical | 9.95 to 10.05 MHz | 9.989 to 9.991 | | | extracted core | `ringdown` (CI) |
-| wake-up: supply current 1 us after PD release | within 1 % | 0.16 | 0.0328 | 0.233 | extracted core | `wakeup` (CI) |
-| wake-up: output common mode 1 us after PD release | within 10 mV | 3.32 | 2.68 | 4.24 | extracted core | `wakeup` (CI) |
-| power-down current (stretch) | <= 1 uA at fast |  |  | 1.87 | extracted core | `powerdown` (CI, judged at fast only) |
+| differential phase margin | >= 60 deg | 78.79 | 80.45 | 78.08 | extracted core | `stability` (CI) |
+| differential phase margin, OTA config | >= 60 deg | 77.67 | 81.46 | 75.48 | OTA extracted | `stability` of `signoff/ota.toml` (CI) |
+| common-mode phase margin | >= 45 deg | 93.97 | 92.85 | 94.17 | extracted core | `stability` (CI) |
+| common-mode phase margin, CMFB config | >= 45 deg | 94.84 | 93.5 | 95.33 | CMFB extracted | `stability` of `signoff/cmfb.toml` (CI) |
+| resonator loss d | 0 to 0.01 | 0.004071 | 0.005607 | 0.002779 | extracted core | `ringdown` (CI) |
+| resonator loss d, resonator config | 0 to 0.01 | 0.00394 | 0.005414 | 0.002608 | resonator extracted | `ringdown` of `signoff/resonator.toml` (CI) |
+| resonance | 9.95 to 10.05 MHz | 9.99 | 9.999 | 9.988 | extracted core | `ringdown` (CI) |
+| resonator loss d, 8 mismatch samples at typical | 0 to 0.01 | 0.003978 to 0.004197 | | | extracted core | `ringdown` (CI) |
+| resonance, 8 mismatch samples at typical | 9.95 to 10.05 MHz | 9.988 to 9.991 | | | extracted core | `ringdown` (CI) |
+| wake-up: supply current 1 us after PD release | within 1 % | 0.326 | 0.165 | 0.141 | extracted core | `wakeup` (CI) |
+| wake-up: output common mode 1 us after PD release | within 10 mV | 3.49 | 2.62 | 4.25 | extracted core | `wakeup` (CI) |
+| power-down current (stretch) | <= 1 uA at fast |  |  | 1.874 | extracted core | `powerdown` (CI, judged at fast only) |
 | OTA tail Vds at full swing plus kick (project) | >= 100 mV | 263.2 | 146.9 | 383.2 | extracted core | `ota_headroom` (CI) |
 | smallest cascode Vds (project) | >= 80 mV | 149 | 129.9 | 168.7 | extracted core | `ota_headroom` (CI) |
 | bootstrapped Vgs, channel 0.3 to 0.9 V (project) | >= 972 mV | 1146 | 1034 | 1253 | schematic | `bootstrap` (CI, switch subcircuits from the schematic without wire loads) |
@@ -49,13 +49,15 @@ The column "netlist" says where each figure comes from. "Extracted core" means t
 | F, S, H order errors after PD release, CLK high (project) | 0 | 0 | 0 | 0 | schematic | `clocks` (CI) |
 | F, S, H order errors after PD release, CLK low (project) | 0 | 0 | 0 | 0 | schematic | `clocks` (CI) |
 | S-path A opens before F-path A (project) | >= 100 ps | 263.1 | 422.2 | 187.9 | schematic | `clocks` (CI) |
-| F-path A opens before the B switches (project) | >= 100 ps | 250.8 | 443.1 | 160.2 | schematic | `clocks` (CI) |
+| F-path A opens before the B switches (project) | >= 100 ps | 272.8 | 475.4 | 177.4 | schematic | `clocks` (CI) |
 | all-open gap (project) | >= 100 ps | 1046 | 2049 | 585 | schematic | `clocks` (CI) |
-| half-period skew of the sampling edge (project) | <= 15 ps | 1.163 | 6.013 | 4.575 | schematic | `clocks` (CI) |
+| half-period skew of the sampling edge (project) | <= 15 ps | 1.119 | 6.038 | 4.581 | schematic | `clocks` (CI) |
 | comparator decision, 1 mV input (project) | <= 4 ns | 2.149 | 3.338 | 1.814 | schematic | `comparator` (CI) |
 | valid low after the strobe falls (project) | <= 0.2 ns | 0.0974 | 0.1411 | 0.0725 | schematic | `comparator` (CI) |
-| DAC break-before-make (project) | >= 20 ps | 88.67 | 144.8 | 60.33 | schematic | `dac_driver` (CI) |
+| DAC break-before-make (project) | >= 20 ps | 92.21 | 152.5 | 61.7 | schematic | `dac_driver` (CI) |
+| bitstream gain, -6 dBFS at 10.078 MHz | within 1 dB | -0.0003 dB | | | extracted core | `modulator` of `benches/long.toml`, not in CI |
 | bitstream gain, -6 dBFS at 10.078 MHz | within 1 dB | -0.037 dB | -0.06 dB (earlier circuits) | -0.03 dB (earlier circuits) | schematic, before the core was drawn | `modulator` of `benches/long.toml`, not in CI |
+| power while converting | <= 1.2 mW at typical | 0.665 mW | | | extracted core | same `modulator` run |
 | power while converting | <= 1.2 mW at typical | 0.549 mW | 0.425 mW (earlier circuits, not judged) | 0.687 mW (earlier circuits, not judged) | schematic, before the core was drawn | same `modulator` runs |
 | supply rejection, 20 mVpp VDD tone | >= 40 dB | 58.9 dB | 62.0 dB | 89.5 dB | schematic, before the core was drawn | `supply` of `benches/long.toml`, not in CI |
 | supply rejection, 3 mismatch samples at typical | >= 40 dB | 57.3 to 67.2 dB | | | schematic, before the core was drawn | `supply` of `benches/long.toml` with `--samples 3` |
@@ -63,7 +65,7 @@ The column "netlist" says where each figure comes from. "Extracted core" means t
 
 "Earlier circuits" are the runs made before the vbcp diode, CMFB switch, DAC driver and clock generator delay-stage changes of the last revision; they have not been run again. The SNDR record's bitstream is periodic with the 512-sample period of the input tone, because the simulation has no noise, so its in-band error is a set of tones rather than a noise floor.
 
-Other figures from the same runs: OTA DC loop gain 53.2 dB at typical, against a design target of 60 dB, and 50.8 dB at full swing plus kick at slow (`stability`, `ota_headroom`). Comparator kick-back 11.5 mV common mode at typical, and its power-down current under 0.1 uA at every corner. The strobe rises 10.2, 13.5 and 8.9 ns after the CLK edge at typical, slow and fast (`clocks`). The bootstrapped switch draws 9 to 26 fC from its sense side at turn-on for channels of 0.3 to 0.9 V (`bootstrap`), which is the charge of its bottom-plate parasitic alone (R18). The power-down current at fast is 1.2 uA in the clock generator, 0.91 uA of it with CLK stopped, 0.23 uA in the OTA, 0.21 uA in the resonator and 0.15 uA in the bias (a meter in each block's supply, on the circuits before the last revision).
+Other figures from the same runs: OTA DC loop gain 52.2 dB at typical with the core extracted, against a design target of 60 dB, and 50.8 dB at full swing plus kick at slow (`stability`, `ota_headroom`). Comparator kick-back 11.5 mV common mode at typical, and its power-down current under 0.1 uA at every corner. The strobe rises 10.2, 13.5 and 8.9 ns after the CLK edge at typical, slow and fast (`clocks`). The bootstrapped switch draws 9 to 26 fC from its sense side at turn-on for channels of 0.3 to 0.9 V (`bootstrap`), which is the charge of its bottom-plate parasitic alone (R18). The power-down current at fast is 1.2 uA in the clock generator, 0.91 uA of it with CLK stopped, 0.23 uA in the OTA, 0.21 uA in the resonator and 0.15 uA in the bias (a meter in each block's supply, on the circuits before the last revision).
 
 ## Crossings
 
@@ -79,7 +81,7 @@ The ring-down at the crossings (`signoff run benches/crossings.toml --only spec`
 | ss, 1.08 V, -20 C, bcs passives | 0.00252 | 0.00261 | 9.996 MHz |
 | ff, 1.32 V, 85 C, wcs passives | 0.00521 | 0.00512 | 9.991 MHz |
 
-With the sign-off corners, d lies between 0.00226 and 0.00765 over all eight. The bitstream gain at ss, 1.08 V, 85 C is MODULATOR_SH (`signoff sim benches/crossings.toml modulator --corner slow_hot`, extracted core), within the 1 dB of the specification. The modulator bench ran at no other crossing.
+With the sign-off corners, d lies between 0.00226 and 0.00765 over all eight. The bitstream gain at ss, 1.08 V, 85 C is +0.62 dB (`signoff sim benches/crossings.toml modulator --corner slow_hot`, extracted core), within the 1 dB of the specification. The modulator bench ran at no other crossing.
 
 In the block benches' figures at the crossings (`signoff sim benches/crossings.toml` of the six benches, extracted core) every project row holds except the bootstrap's terminal voltage, which is listed in `signoff/pending`:
 
@@ -190,6 +192,6 @@ The last CI run (`bash .ci/run` on a clean clone with an empty HOME, 8 cores: te
 
 ## Open items
 
-Every row that is not met and every part not built yet stands in `signoff/pending` with its reason. In `signoff/resonator.toml`, `ota.toml` and `cmfb.toml` (kind analog) signoff holds each row open while a block of its bench is not drawn yet (bias, comparator, DAC driver, clock generator), and judges the row's figures on the same netlists as its `ROW/schematic` item, which still gates CI. `signoff/benpnp.toml` judges its rows on the extracted core with those blocks as schematics. At about 4 s of CPU a sample the supply, modulator and spectrum benches stay outside CI, and they were not run on the extracted core, and a step limit above 0.1 ns still ends runs with a Newton stop at the strobe. Outside CI, on the schematics before the core was drawn, the supply rejection is met at all three corners and over three mismatch samples, the bitstream gain at all three corners and the power at typical. The bootstrap's terminal voltage is over 1320 mV at fast, from switching overshoot with VDD at the limit. The power-down current (a stretch row) is 1.9 uA at fast on the earlier circuits, 1.2 uA of it in the clock generator. The real-number model, the wake-up sequencer and the model and logic faults are not built yet. Three resonator faults run in CI in `signoff/resonator.toml`: `tests/faults/cl_on_vcm.patch` (the loss capacitor's far plate on vcm, in the schematic and the layout), which drives d below zero, `tests/faults/unit_wrong_plate.patch` (one Cs unit's bottom plate strapped to bd in the layout alone), which LVS catches, and `tests/faults/a_drive_swap.patch` (the two node-A drives of one branch swapped, in the schematic and the layout), which leaves no ring that the fit accepts. signoff counts only an item that goes from pass to fail as caught, so the last stands in `signoff/pending` with a 'tool:' reason.
+Every row that is not met and every part not built yet stands in `signoff/pending` with its reason. In `signoff/resonator.toml`, `ota.toml` and `cmfb.toml` (kind analog) signoff holds each row open while a block of its bench is not drawn yet (bias, comparator, DAC driver, clock generator), and judges the row's figures on the same netlists as its `ROW/schematic` item, which still gates CI. `signoff/benpnp.toml` judges its rows on the extracted core with those blocks as schematics. At about 4 s of CPU a sample the supply, modulator and spectrum benches stay outside CI, and a step limit above 0.1 ns still ends runs with a Newton stop at the strobe. On the extracted core the modulator bench ran at typical (bitstream gain and power met) and at ss, 1.08 V, 85 C (bitstream gain met), and the supply and spectrum benches were not run. Outside CI, on the schematics before the core was drawn, the supply rejection is met at all three corners and over three mismatch samples, the bitstream gain at all three corners and the power at typical. The bootstrap's terminal voltage is over 1320 mV at fast, from switching overshoot with VDD at the limit. The power-down current (a stretch row) is 1.9 uA at fast on the earlier circuits, 1.2 uA of it in the clock generator. The real-number model, the wake-up sequencer and the model and logic faults are not built yet. Three resonator faults run in CI in `signoff/resonator.toml`: `tests/faults/cl_on_vcm.patch` (the loss capacitor's far plate on vcm, in the schematic and the layout), which drives d below zero, `tests/faults/unit_wrong_plate.patch` (one Cs unit's bottom plate strapped to bd in the layout alone), which LVS catches, and `tests/faults/a_drive_swap.patch` (the two node-A drives of one branch swapped, in the schematic and the layout), which leaves no ring that the fit accepts. signoff counts only an item that goes from pass to fail as caught, so the last stands in `signoff/pending` with a 'tool:' reason.
 
 Design failures met so far are in `doc/failures.rst`, and the design review is in `doc/design_review.rst`.
